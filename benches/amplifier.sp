@@ -1,0 +1,68 @@
+amplifier_pair open-loop gain, gm, current and swing asymmetry
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include ../cells/amplifier_pair.spice
+.param vdd=1.2
+
+xdut in_a out_a in_b out_b vdd vss amplifier_pair
+vsupply vdd 0 {vdd}
+vground vss 0 0
+vin_a in_a 0 0.6
+vin_b in_b 0 0.6
+itest_a 0 out_a 0
+itest_b 0 out_b 0
+
+.control
+set noaskquit
+
+* find the trip point of each half
+foreach half a b
+  dc vin_$half 0 1.4 1m
+  meas dc trip when v(out_$half)=v(in_$half)
+  set trip_$half = $&trip
+end
+set trips = ( $trip_a $trip_b )
+
+* supply current with both halves at their trip points
+alter vin_a dc = $trip_a
+alter vin_b dc = $trip_b
+op
+let supply_ua = -i(vsupply) * 1e6
+print supply_ua
+
+* measure each half about its trip point
+set index = 1
+foreach half a b
+  set trip = $trips[$index]
+  let next = $index + 1
+  set index = $&next
+
+  * output at trip - 18 mV, -1 mV, 0, +1 mV and +18 mV
+  foreach step -18m -1m 0 1m 18m
+    let level = $trip + $step
+    alter vin_$half dc = $&level
+    op
+    let out = v(out_$half)
+    set out_$step = $&out
+  end
+  alter vin_$half dc = $trip
+
+  * output resistance from a test current of plus and minus 0.1 uA
+  alter itest_$half dc = 1e-7
+  op
+  let out = v(out_$half)
+  set high = $&out
+  alter itest_$half dc = -1e-7
+  op
+  let out = v(out_$half)
+  set low = $&out
+  alter itest_$half dc = 0
+
+  let gain = ($out_-1m - $out_1m) / 2m
+  let resistance = ($high - $low) / 2e-7
+  let gm_us = gain / resistance * 1e6
+  let shift_mv = (($out_-18m + $out_18m) / 2 - $out_0) * 1e3
+  echo half $half trip $trip
+  print gain gm_us shift_mv
+end
+.endc
+.end

@@ -1,0 +1,75 @@
+"""Random search of amplifier pair sizes"""
+
+import argparse
+import copy
+import json
+import random
+import tomllib
+from pathlib import Path
+
+from sweep import ROOT, evaluate
+from wharf import benches, sizes
+
+LIMITS = {"gain": 8.5, "gm_us": 110.0, "supply_ua": 125.0, "shift": 25.0}
+
+
+def snap(value, grid=0.005):
+    return round(round(value / grid) * grid, 3)
+
+
+def margin(summary):
+    """Smallest relative margin over the four rows; positive when all are met."""
+    return min(summary["gain"] / LIMITS["gain"] - 1, summary["gm_us"] / LIMITS["gm_us"] - 1,
+               1 - summary["supply_ua"] / LIMITS["supply_ua"],
+               1 - max(-summary["shift_low"], summary["shift_high"]) / LIMITS["shift"])
+
+
+def draw(generator, base):
+    table = copy.deepcopy(base)
+    length = generator.choice([0.35, 0.4, 0.45, 0.5])
+    width_n = generator.uniform(8, 24)
+    ratio = generator.uniform(1.0, 3.0)
+    amplifier = table["amplifier"]
+    amplifier["nmos"].update(w=snap(width_n / 4) * 4, l=length, fingers=4)
+    amplifier["pmos"].update(w=snap(width_n * ratio / 8) * 8, l=length, fingers=8)
+    load = table["load"]
+    load["nmos"].update(w=snap(generator.uniform(0.42, 1.0)), l=snap(generator.uniform(0.35, 1.5)), fingers=1)
+    load["pmos"].update(w=snap(generator.uniform(0.42, 2.5)), l=snap(generator.uniform(0.35, 1.5)), fingers=1)
+    header = table["header"]["pmos"]
+    header.update(w=snap(generator.uniform(8, 40) / 4) * 4, l=generator.choice([0.5, 1.0]), fingers=4)
+    table["bias"]["pmos"].update(w=snap(generator.uniform(1, 4)), l=1.0, fingers=1)
+    table["bias"]["resistor"].update(l=snap(generator.uniform(40, 200) / 2) * 2, segments=2)
+    return table
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--count", type=int, default=100)
+    parser.add_argument("--seed", type=int, default=1)
+    parser.add_argument("--workers", type=int, default=6)
+    parser.add_argument("--log", default=str(ROOT / "build/study/search.jsonl"))
+    args = parser.parse_args()
+
+    generator = random.Random(args.seed)
+    base = tomllib.loads((ROOT / "targets/comparator_1v2.sizes.toml").read_text())
+    corner_list = benches.corners(ROOT / "signoff/offset_comparator.limits.toml")
+    log = Path(args.log)
+    log.parent.mkdir(parents=True, exist_ok=True)
+    best = None
+    for number in range(args.count):
+        table = draw(generator, base)
+        try:
+            summary, _ = evaluate(table, ROOT / f"build/study/search/{args.seed}", corner_list, args.workers)
+        except (benches.BenchError, sizes.SizesError) as error:
+            print(f"{number}: {error}", flush=True)
+            continue
+        score = margin(summary)
+        with log.open("a") as stream:
+            stream.write(json.dumps({"seed": args.seed, "number": number, "score": score, "summary": summary, "sizes": table}) + "\n")
+        if best is None or score > best:
+            best = score
+        print(f"{number}: score {score:+.3f} (best {best:+.3f}) " + " ".join(f"{k}={v:.4g}" for k, v in summary.items()), flush=True)
+
+
+if __name__ == "__main__":
+    main()

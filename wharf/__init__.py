@@ -1,0 +1,1 @@
+"""Sizing tool of the wharf-null offset comparator."""

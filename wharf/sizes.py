@@ -1,0 +1,147 @@
+"""Sizes file reader"""
+
+import dataclasses
+import math
+import tomllib
+from pathlib import Path
+
+MOS_DEVICES = {"nfet_01v8_lvt": "n", "pfet_01v8_lvt": "p"}
+RESISTOR_DEVICES = ("res_xhigh_po",)
+RESISTOR_WIDTHS = (0.35, 0.69, 1.41, 2.85, 5.73)
+MIN_LENGTH = 0.35
+MIN_FINGER_WIDTH = 0.42
+LOAD_SOURCES = ("vdd", "header")
+GRID = 0.005
+
+# Each slot of the cell and the channel type it takes
+MOS_SLOTS = {
+    "amplifier.nmos": "n",
+    "amplifier.pmos": "p",
+    "load.nmos": "n",
+    "load.pmos": "p",
+    "header.pmos": "p",
+    "bias.pmos": "p",
+}
+
+
+class SizesError(ValueError):
+    """A sizes file that can't be used, with the file and field named."""
+
+
+@dataclasses.dataclass(frozen=True)
+class Mos:
+    device: str
+    w: float
+    l: float
+    fingers: int
+
+    @property
+    def model(self):
+        return f"sky130_fd_pr__{self.device}"
+
+    @property
+    def finger_width(self):
+        return self.w / self.fingers
+
+
+@dataclasses.dataclass(frozen=True)
+class Resistor:
+    device: str
+    w: float
+    l: float
+    segments: int
+
+    @property
+    def model(self):
+        return f"sky130_fd_pr__{self.device}_{self.w:.2f}".replace(".", "p")
+
+    @property
+    def segment_length(self):
+        return self.l / self.segments
+
+
+@dataclasses.dataclass(frozen=True)
+class Sizes:
+    path: Path
+    mos: dict
+    load_source: str
+    resistor: Resistor
+
+    def __getitem__(self, slot):
+        return self.mos[slot]
+
+
+def _field(path, table, dotted):
+    value = table
+    for word in dotted.split("."):
+        if not isinstance(value, dict) or word not in value:
+            raise SizesError(f"{path}: {dotted}: missing")
+        value = value[word]
+    return value
+
+
+def _number(path, table, dotted):
+    value = _field(path, table, dotted)
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+        raise SizesError(f"{path}: {dotted}: {value!r} is not a positive number")
+    return float(value)
+
+
+def _count(path, table, dotted):
+    value = _field(path, table, dotted)
+    if isinstance(value, bool) or not isinstance(value, int) or value < 1:
+        raise SizesError(f"{path}: {dotted}: {value!r} is not a whole number of 1 or more")
+    return value
+
+
+def _on_grid(path, dotted, value):
+    if abs(value / GRID - round(value / GRID)) > 1e-6:
+        raise SizesError(f"{path}: {dotted}: {value} um is off the {GRID} um grid")
+
+
+def _mos(path, table, slot, kind):
+    device = _field(path, table, f"{slot}.device")
+    if device not in MOS_DEVICES:
+        raise SizesError(f"{path}: {slot}.device: unknown device {device!r}; known are {', '.join(MOS_DEVICES)}")
+    if MOS_DEVICES[device] != kind:
+        raise SizesError(f"{path}: {slot}.device: {device} is not a {kind}-channel device")
+    mos = Mos(device, _number(path, table, f"{slot}.w"), _number(path, table, f"{slot}.l"), _count(path, table, f"{slot}.fingers"))
+    if mos.l < MIN_LENGTH - 1e-9:
+        raise SizesError(f"{path}: {slot}.l: {mos.l} um is under the {MIN_LENGTH} um minimum of {device}")
+    if mos.finger_width < MIN_FINGER_WIDTH - 1e-9:
+        raise SizesError(f"{path}: {slot}.w: {mos.finger_width:.3f} um a finger is under the {MIN_FINGER_WIDTH} um minimum")
+    _on_grid(path, f"{slot}.l", mos.l)
+    _on_grid(path, f"{slot}.w", mos.finger_width)
+    return mos
+
+
+def _resistor(path, table):
+    device = _field(path, table, "bias.resistor.device")
+    if device not in RESISTOR_DEVICES:
+        raise SizesError(f"{path}: bias.resistor.device: unknown device {device!r}; known are {', '.join(RESISTOR_DEVICES)}")
+    resistor = Resistor(device, _number(path, table, "bias.resistor.w"), _number(path, table, "bias.resistor.l"),
+                        _count(path, table, "bias.resistor.segments"))
+    if resistor.w not in RESISTOR_WIDTHS:
+        raise SizesError(f"{path}: bias.resistor.w: {resistor.w} um is not one of the widths {RESISTOR_WIDTHS}")
+    _on_grid(path, "bias.resistor.l", resistor.segment_length)
+    return resistor
+
+
+def load(path):
+    """Read and check a sizes file."""
+    path = Path(path)
+    try:
+        table = tomllib.loads(path.read_text())
+    except FileNotFoundError:
+        raise SizesError(f"{path}: no such sizes file") from None
+    except tomllib.TOMLDecodeError as error:
+        raise SizesError(f"{path}: not valid TOML ({error})") from None
+
+    # Check every device slot
+    mos = {slot: _mos(path, table, slot, kind) for slot, kind in MOS_SLOTS.items()}
+
+    source = _field(path, table, "load.source")
+    if source not in LOAD_SOURCES:
+        raise SizesError(f"{path}: load.source: {source!r} is not one of {', '.join(LOAD_SOURCES)}")
+
+    return Sizes(path, mos, source, _resistor(path, table))
