@@ -1,0 +1,97 @@
+Design review
+=============
+
+The plan was reviewed before any design work, and its findings are kept in "Design review of the offset comparator plan". The table below names each finding by its number there, with the failing case, its severity, the fix taken and the test or sign-off run that covers it. A finding is closed only when that test or run exists and passes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 7 27 22 12
+
+   * - finding
+     - failing case
+     - severity
+     - fix
+     - covered by
+     - state
+   * - R1
+     - Native reset and vcm switches with a 0 V gate conduct once a terminal falls below about 0.45 V, which clamps the falling output in phi2 (vocm - vcm near +90 mV at tt).
+     - high
+     - LVT switches with a boosted on level, at most 1.95 V across any device.
+     - spec common_mode at vcm = 0.45 V and every 125 C corner, and the stress row of the transient bench
+     - open, switches and boosters not built
+   * - R2
+     - The reset pedestal and saturated outputs were missing from the common-mode budget.
+     - high
+     - Gain set by the width ratio of a diode-connected load inverter, so the swings stay linear. The early reset and a half-size dummy switch come with the switches.
+     - The width-ratio gain and the swing asymmetry: spec rows amplifier_gain and amplifier_shift of ``signoff run`` on the extracted amplifier_pair, at all 25 corners, and ``tests/test_amplifier_gain.py``. The pedestal: the transient bench's vid sweep and spec common_mode.
+     - gain and shift met (``doc/amplifier_pair.rst``); pedestal open
+   * - R3
+     - An NMOS-input latch cannot decide within 8 ns at vcm = 0.45 V at ss, -40 C, 1.1 V.
+     - high
+     - A latch with both an NMOS and a PMOS input pair, each with its own clocked tail.
+     - spec decision at vcm = 0.45 V, 0.6 V and 0.75 V, and a latch bench
+     - open, latch not built
+   * - R4
+     - A transient bench that applies only 2 mV and 20 mV misses the quarter-C1 fault, and unlabelled vop and vom crash a layout-fault run.
+     - high
+     - The transient bench steps vid through 1 mV to 20 mV in both signs and prints the largest shift, and vop and vom are labelled on metal.
+     - the quarter-C1 fault failing spec common_mode
+     - open, bench and capacitor arrays not built
+   * - R5
+     - The common-mode prediction was compared at a value near zero, where a ratio band catches nothing.
+     - medium
+     - Compare at a planted C1 mismatch of 20 %, and the pedestal at vid = 0 on its own.
+     - the prediction comparison test
+     - open, phase model not built
+   * - R6
+     - The noise terms were referred through A instead of 2A, which doubles the predicted noise.
+     - high
+     - A noise source in each half, referred through the measured 2A.
+     - the noise prediction comparison and spec noise
+     - open, noise bench not built
+   * - R7
+     - At ss, -40 C, 1.1 V the inverter's gm/ID is about 48 per volt, so the planned bias gave a phi1 time constant of 13 ns to 15 ns.
+     - medium
+     - At least 110 uS for each amplifier at the slow corners, the header limit set for the fast corner.
+     - spec amplifier_gm of ``signoff run`` on the extracted amplifier_pair at all 25 corners (least value 128 uS, at ss_m40_1v1_rc_high). The time constant itself: the decision row's memory case.
+     - gm met; settling open
+   * - R8
+     - The CI budget undercounted the Monte Carlo and fault runs.
+     - medium
+     - Each sign-off run within 8 s, and the seconds per bench run reported.
+     - the stage wall times that ``.ci/run`` prints, and the seconds per run in ``doc/amplifier_pair.rst``
+     - covered for amplifier_pair
+
+Second review
+-------------
+
+A second reading of the plan found three more cases. Each was checked by the shortest simulation or derivation that shows it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 7 27 18 12
+
+   * - case
+     - failing case
+     - severity
+     - fix
+     - covered by
+     - state
+   * - 1
+     - The reset switches need an edge about 35 ns after phi1 rises, and no buffer can anticipate phi1's fall at 45 ns. A delay derived from phi1's rise varies too much: a four-stage inverter chain gave 42 ns at tt and 91 ns at ss, -40 C, 1.1 V (``study/clock/delay_chain.sp``), a ratio of 2.2 where 1.29 already closes the 10 ns gap.
+     - high
+     - The early reset phase becomes the input port phi1e, high from 0 ns to 35 ns and supplied with phi1.
+     - the transient bench and the later clock-generator tile, both driving phi1e
+     - not built, listed under spec decision and common_mode
+   * - 2
+     - The gain and common-mode rows are run without mismatch, although the small load devices set both. A 40-sample run of the amplifier bench at ss_m40_1v1 on the present sizes gave a gain difference between the halves of 6.8 % sigma at A = 24, so the term delta A vid / 2 at vid = 20 mV is 16 mV at one sigma against its 10 mV budget.
+     - high
+     - The mismatch bench will also print the gain and the signed vocm shift at vid = +20 mV and -20 mV, held at 3 sigma to the specification's limits. The loads must then be sized for matching, and the cold-corner gain brought down.
+     - the mismatch bench, spec gain and spec common_mode
+     - still open, listed under spec gain and common_mode
+   * - 3
+     - C1 samples the opposite input in phi1 and the half's own input in phi2, so the differential output is A times the sum of vid at 45 ns and vid at 92 ns. A -20 mV input that steps to +5 mV at 50 ns is decided negative. This follows from the phase equations, so no simulation was needed.
+     - medium
+     - inp and inm, with their common mode, must be settled by 10 ns and held until 100 ns of each period, as the README states. The benches change them only at the edges of that window.
+     - the transient bench
+     - not built, listed under spec decision

@@ -1,0 +1,126 @@
+"""Layout generator tests"""
+
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+from wharf import sizes as sizes_module
+from wharf.layout import __main__ as command
+from wharf.layout import amplifier_pair, tech
+
+ROOT = Path(__file__).resolve().parent.parent
+SIZES_FILES = {
+    "committed": ROOT / "targets" / "comparator_1v2.sizes.toml",
+    "small": ROOT / "tests" / "cases" / "small.sizes.toml",
+}
+SLOTS = {
+    "xa_n": "amplifier.nmos", "xb_n": "amplifier.nmos",
+    "xa_p": "amplifier.pmos", "xb_p": "amplifier.pmos",
+    "xa_ln": "load.nmos", "xb_ln": "load.nmos",
+    "xa_lp": "load.pmos", "xb_lp": "load.pmos",
+    "xa_h": "header.pmos", "xb_h": "header.pmos",
+    "xbias_p": "bias.pmos",
+}
+
+
+def _region(layout, cell, layers, name):
+    layer, datatype = layers[name]
+    return db.Region(cell.begin_shapes_rec(layout.layer(layer, datatype))).merged()
+
+
+def _um(value):
+    return round(value * 0.001, 3)
+
+
+@pytest.fixture(scope="module")
+def layers():
+    return tech.load()
+
+
+@pytest.mark.parametrize("case", sorted(SIZES_FILES))
+def test_drawn_devices_match_sizes(case, layers, tmp_path):
+    sizes = sizes_module.load(SIZES_FILES[case])
+    path, drawn = amplifier_pair.write(SIZES_FILES[case], tmp_path, layers)
+    print(f"{case}: wrote {path.name}, {drawn.size[0]:.2f} x {drawn.size[1]:.2f} um")
+
+    # Read the gates back from the written GDS
+    layout = db.Layout()
+    layout.read(str(path))
+    top = layout.cell(amplifier_pair.CELL)
+    assert top is not None, f"{path} has no cell {amplifier_pair.CELL}"
+    gates = _region(layout, top, layers, "diff") & _region(layout, top, layers, "poly")
+    gate_boxes = [polygon.bbox() for polygon in gates.each()]
+
+    # Measure each device's fingers
+    for name, slot in SLOTS.items():
+        mos = sizes.mos[slot]
+        fingers = []
+        for marker in drawn.devices[name]:
+            found = [box for box in gate_boxes if box.contains(marker.center())]
+            assert len(found) == 1, f"{case}: {name} has no drawn gate at {marker.center()}"
+            fingers.append(found[0])
+        widths = sorted({_um(box.height()) for box in fingers})
+        lengths = sorted({_um(box.width()) for box in fingers})
+        total = _um(sum(box.height() for box in fingers))
+        print(f"{case}: {name} {len(fingers)} fingers, w {widths} l {lengths}, total w {total}")
+        assert len(fingers) == mos.fingers
+        assert widths == [round(mos.finger_width, 3)]
+        assert lengths == [round(mos.l, 3)]
+        assert total == pytest.approx(mos.w, abs=1e-6)
+
+    # Count every gate as a device finger or a dummy
+    expected = sum(sizes.mos[slot].fingers for slot in SLOTS.values()) + len(drawn.dummies)
+    print(f"{case}: {len(gate_boxes)} gates drawn, {len(drawn.dummies)} of them dummies")
+    assert len(gate_boxes) == expected
+
+    # Measure the resistor bodies
+    bodies = [polygon.bbox() for polygon in _region(layout, top, layers, "poly.res").each()]
+    print(f"{case}: {len(bodies)} resistor segments of {[_um(box.width()) for box in bodies]} um")
+    assert len(bodies) == sizes.resistor.segments
+    for body in bodies:
+        assert _um(body.width()) == pytest.approx(sizes.resistor.segment_length, abs=1e-6)
+        assert _um(body.height()) == pytest.approx(sizes.resistor.w, abs=1e-6)
+
+
+def test_ports_labelled_in_top_cell(layers, tmp_path):
+    path, _ = amplifier_pair.write(SIZES_FILES["committed"], tmp_path, layers)
+    layout = db.Layout()
+    layout.read(str(path))
+    assert [cell.name for cell in layout.top_cells()] == [amplifier_pair.CELL]
+    top = layout.cell(amplifier_pair.CELL)
+    texts = set()
+    for name in ("met1.label", "met2.label"):
+        layer, datatype = layers[name]
+        texts |= {shape.text.string for shape in top.shapes(layout.layer(layer, datatype)).each() if shape.is_text()}
+    print(f"labels: {sorted(texts)}")
+    assert texts == set(amplifier_pair.PORTS)
+
+
+def test_missing_technology_file(tmp_path):
+    with pytest.raises(tech.TechError) as caught:
+        tech.load("nokit", pdk_root=tmp_path)
+    print(f"error: {caught.value}")
+    assert str(tmp_path / "nokit" / "libs.tech" / "klayout" / "tech" / "nokit.lyp") in str(caught.value)
+
+
+def test_missing_layer(tmp_path):
+    path = tmp_path / "nokit" / "libs.tech" / "klayout" / "tech" / "nokit.lyp"
+    path.parent.mkdir(parents=True)
+    path.write_text("<layer-properties>\n"
+                    " <properties><name>diff.drawing - 65/20</name><source>65/20@1</source></properties>\n"
+                    " <properties><name>tap.drawing - 65/44</name><source>65/44@1</source></properties>\n"
+                    "</layer-properties>\n")
+    with pytest.raises(tech.TechError) as caught:
+        tech.load("nokit", pdk_root=tmp_path)
+    print(f"error: {caught.value}")
+    assert str(path) in str(caught.value)
+    assert "nwell.drawing" in str(caught.value)
+
+
+def test_command_prints_what_it_writes(tmp_path, capsys):
+    assert command.main([str(SIZES_FILES["small"]), str(tmp_path)]) == 0
+    printed = capsys.readouterr().out
+    print(printed, end="")
+    assert str(tmp_path / "amplifier_pair.gds") in printed
+    assert (tmp_path / "amplifier_pair.gds").is_file()

@@ -1,0 +1,70 @@
+# wharf-null
+
+wharf-null is an offset-cancelled comparator front end for SKY130 at 1.2 V, with `wharf`, the Python tool that sizes it, writes its netlists and layouts, and predicts its figures. Each half of the block has a CMOS-inverter amplifier between an input storage capacitor C1 and an output storage capacitor C2. During phi1 each amplifier is reset to its trip point while C1 samples the opposite input and C2 is held at vcm. During phi2 C1 moves to the half's own input, so the outputs vop and vom settle at vcm plus and minus A times the input, with the offsets of both amplifiers removed. A latch decides at the end of phi2.
+
+The specification is `signoff/offset_comparator.limits.toml`, a copy of the locked limits. The block is built one cell at a time, and every part that is not built yet stands in `signoff/pending` with its reason.
+
+## Setting up and running
+
+You need the tools listed below on the machine, and Python 3.11 or newer. From the project's root, two commands set everything up:
+
+```
+make          # virtual environment, netlists and layouts from source, then signoff run
+make test     # the tests
+```
+
+`make` writes the netlists to `build/cells/`, the layouts to `build/gds/` and then runs `signoff run signoff/offset_comparator.toml`. Only a last line of `SIGNOFF PASS` means that the block is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, and the block is not signed off.
+
+`.ci/run` is the continuous-integration job. It checks the tools, installs the package into `.venv`, runs `make test`, builds every netlist and layout, runs `signoff run` whole, prints `signoff/pending` and prints the wall time of every stage. It works with an empty HOME.
+
+| tool | used for |
+|---|---|
+| `signoff` | the project's sign-off: DRC in KLayout and Magic, LVS with netgen, extraction and the benches on the extracted netlists |
+| ngspice | the benches and the sizing study |
+| Magic, netgen, KLayout | called by `signoff` |
+| SKY130 PDK (sky130A under `$PDK_ROOT`) | models, layer map and rule decks |
+
+The Python packages are numpy, scipy, sympy, jinja2 and klayout, with pytest for the tests, all installed from PyPI by `make venv`. Every package named in the requirements is served, so none stands in for another. No apt packages are needed beyond the tools above.
+
+## Cells
+
+| cell | state | schematic | layout |
+|---|---|---|---|
+| amplifier_pair | built, drc, lvs and pex clean, its four budget rows met at all 25 corners | `cells/amplifier_pair.spice` | `wharf.layout.amplifier_pair` |
+| offset_comparator | not built | | |
+
+Every netlist and layout is generated from `targets/comparator_1v2.sizes.toml`. The committed netlists in `cells/` are generated files, and `signoff run` fails when they differ from a fresh build. See `doc/amplifier_pair.rst` for the amplifier pair's design and figures.
+
+## Ports and timing
+
+The block's interface, as planned for the whole comparator:
+
+| port | direction | function |
+|---|---|---|
+| inp, inm | input | differential input, common mode 0.6 V |
+| vcm | input | output common-mode reference, 0.45 V to 0.75 V |
+| phi1 | input | offset storage, high from 0 ns to 45 ns of each 100 ns period |
+| phi1e | input | early reset phase, high from 0 ns to 35 ns, from the same source as phi1 |
+| phi2 | input | amplification, high from 50 ns to 95 ns |
+| strobe | input | latch evaluates while high, from 92 ns to 142 ns |
+| outp, outm | output | decision, held for a full period |
+| vdd, vss | supply | 1.2 V nominal, 1.1 V to 1.3 V |
+
+The early reset phase is an input because the reset switches must open about 10 ns before phi1 falls, and no buffer inside the block can anticipate that edge. An inverter chain timed for 35 ns at tt is 2.2 times slower at ss, -40 C, 1.1 V (`study/clock/delay_chain.sp`).
+
+The decision depends on the input in both phases, because C1 samples the opposite input in phi1 and its own in phi2. The differential output is A times the sum of vid at the end of phi1 and vid at the decision. inp and inm, including their common mode, must therefore be settled by 10 ns and held until 100 ns of each period. The transient bench changes them only at the edges of that window.
+
+## Layout of the repository
+
+| path | contents |
+|---|---|
+| `wharf/` | the Python package: sizes reader, netlist writer, bench runner, gain prediction, layout primitives and generators |
+| `targets/` | the chosen sizes |
+| `cells/` | generated schematic netlists |
+| `benches/` | ngspice decks; `amplifier.sp` is a sign-off bench and runs by hand too |
+| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `study/` | the sizing study and its scripts |
+| `doc/` | the design review table and the cell reports |
+| `tests/` | the tests, with the project's own inputs in `tests/cases/` |
+
+To run the amplifier bench by hand at tt, go to `benches/` and run `ngspice -b amplifier.sp`.
