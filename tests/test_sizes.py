@@ -20,6 +20,7 @@ def test_committed_sizes_load():
 @pytest.mark.parametrize("case, field, words", [
     ("missing_field.toml", "header.pmos.w", "missing"),
     ("garbled.toml", "", "not valid TOML"),
+    ("garbled_field.toml", "header.pmos.w", "'twenty' is not a positive number"),
     ("unknown_device.toml", "amplifier.pmos.device", "unknown device 'pfet_01v8_nokit'"),
     ("short_length.toml", "amplifier.nmos.l", "under the 0.35 um minimum"),
     ("wrong_type.toml", "load.nmos.device", "not a n-channel device"),

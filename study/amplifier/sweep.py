@@ -8,7 +8,7 @@ import sys
 import tomllib
 from pathlib import Path
 
-from wharf import benches, netlist, sizes
+from wharf import benches, netlist, rows, sizes
 
 ROOT = Path(__file__).resolve().parents[2]
 
@@ -32,13 +32,14 @@ def evaluate(table, folder, corner_list, workers):
     cell = folder / "amplifier_pair.spice"
     cell.write_text(netlist.amplifier_pair(sizes.load(path)))
     results = benches.run_corners(ROOT / "benches/amplifier.sp", cell, corner_list, folder, workers)
+    every = {name: [value for figures in results.values() for value in figures[name]] for name in rows.AMPLIFIER_ROWS}
     summary = {
-        "gain": min(min(figures["gain"]) for figures in results.values()),
-        "gain_max": max(max(figures["gain"]) for figures in results.values()),
-        "gm_us": min(min(figures["gm_us"]) for figures in results.values()),
-        "supply_ua": max(max(figures["supply_ua"]) for figures in results.values()),
-        "shift_low": min(min(figures["shift_mv"]) for figures in results.values()),
-        "shift_high": max(max(figures["shift_mv"]) for figures in results.values()),
+        "gain": rows.worst(every["gain"], *rows.AMPLIFIER_ROWS["gain"]),
+        "gain_max": max(every["gain"]),
+        "gm_us": rows.worst(every["gm_us"], *rows.AMPLIFIER_ROWS["gm_us"]),
+        "supply_ua": rows.worst(every["supply_ua"], *rows.AMPLIFIER_ROWS["supply_ua"]),
+        "shift_low": min(every["shift_mv"]),
+        "shift_high": max(every["shift_mv"]),
     }
     return summary, results
 

@@ -30,7 +30,7 @@ The Python packages are numpy, scipy, sympy, jinja2 and klayout, with pytest for
 
 | cell | state | schematic | layout |
 |---|---|---|---|
-| amplifier_pair | built, drc, lvs and pex clean, its four budget rows met at all 25 corners | `cells/amplifier_pair.spice` | `wharf.layout.amplifier_pair` |
+| amplifier_pair | built; drc, lvs and pex clean and its four budget rows met at all 25 corners in the sign-off run of `doc/amplifier_pair.rst` | `cells/amplifier_pair.spice` | `wharf.layout.amplifier_pair` |
 | offset_comparator | not built | | |
 
 Every netlist and layout is generated from `targets/comparator_1v2.sizes.toml`. The committed netlists in `cells/` are generated files, and `signoff run` fails when they differ from a fresh build. See `doc/amplifier_pair.rst` for the amplifier pair's design and figures.
