@@ -109,24 +109,22 @@ def _spread(low, high, size, pitch):
     return [start + i * pitch for i in range(count)]
 
 
+def _via(canvas, x, y, cut, size, lower, lower_enclosure, upper, upper_enclosure):
+    """Draw a square cut centred at x, y with its two metals, each enclosure given as (x, y)."""
+    half = size // 2
+    canvas.rect(cut, x - half, y - half, x + half, y + half)
+    for layer, (side, end) in ((lower, lower_enclosure), (upper, upper_enclosure)):
+        canvas.rect(layer, x - half - side, y - half - end, x + half + side, y + half + end)
+
+
 def via1(canvas, x, y):
     """Draw a met1 to met2 via centred at x, y."""
-    half = VIA // 2
-    canvas.rect("via", x - half, y - half, x + half, y + half)
-    canvas.rect("met1", x - half - nm(tech.VIA_4A), y - half - nm(tech.VIA_5A),
-                x + half + nm(tech.VIA_4A), y + half + nm(tech.VIA_5A))
-    canvas.rect("met2", x - half - nm(tech.M2_5), y - half - nm(tech.M2_4),
-                x + half + nm(tech.M2_5), y + half + nm(tech.M2_4))
+    _via(canvas, x, y, "via", VIA, "met1", (nm(tech.VIA_4A), nm(tech.VIA_5A)), "met2", (nm(tech.M2_5), nm(tech.M2_4)))
 
 
 def via2(canvas, x, y):
     """Draw a met2 to met3 via centred at x, y."""
-    half = VIA2 // 2
-    canvas.rect("via2", x - half, y - half, x + half, y + half)
-    canvas.rect("met2", x - half - nm(tech.VIA2_4A), y - half - nm(tech.VIA2_4),
-                x + half + nm(tech.VIA2_4A), y + half + nm(tech.VIA2_4))
-    canvas.rect("met3", x - half - nm(tech.M3_4), y - half - nm(tech.VIA2_5),
-                x + half + nm(tech.M3_4), y + half + nm(tech.VIA2_5))
+    _via(canvas, x, y, "via2", VIA2, "met2", (nm(tech.VIA2_4A), nm(tech.VIA2_4)), "met3", (nm(tech.M3_4), nm(tech.VIA2_5)))
 
 
 def finger_pitch(length):
