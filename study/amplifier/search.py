@@ -26,19 +26,16 @@ def margin(summary):
 
 def draw(generator, base):
     table = copy.deepcopy(base)
-    length = generator.choice([0.35, 0.4, 0.45, 0.5])
-    width_n = generator.uniform(8, 24)
-    ratio = generator.uniform(1.0, 3.0)
+    length = generator.choice([0.6, 0.7, 0.8])
     amplifier = table["amplifier"]
-    amplifier["nmos"].update(w=snap(width_n / 4) * 4, l=length, fingers=4)
-    amplifier["pmos"].update(w=snap(width_n * ratio / 8) * 8, l=length, fingers=8)
+    amplifier["nmos"].update(w=snap(generator.uniform(40, 72) / 8) * 8, l=length, fingers=8)
+    amplifier["pmos"].update(w=snap(generator.uniform(56, 104) / 16) * 16, l=length, fingers=16)
     load = table["load"]
-    load["nmos"].update(w=snap(generator.uniform(0.42, 1.0)), l=snap(generator.uniform(0.35, 1.5)), fingers=1)
-    load["pmos"].update(w=snap(generator.uniform(0.42, 2.5)), l=snap(generator.uniform(0.35, 1.5)), fingers=1)
+    load["nmos"].update(w=snap(generator.uniform(0.6, 1.4)), l=snap(generator.uniform(0.8, 1.5)), fingers=1)
+    load["pmos"].update(w=snap(generator.uniform(1.4, 4.0)), l=snap(generator.uniform(0.8, 1.5)), fingers=1)
     header = table["header"]["pmos"]
-    header.update(w=snap(generator.uniform(8, 40) / 4) * 4, l=generator.choice([0.5, 1.0]), fingers=4)
-    table["bias"]["pmos"].update(w=snap(generator.uniform(1, 4)), l=1.0, fingers=1)
-    table["bias"]["resistor"].update(l=snap(generator.uniform(40, 200) / 2) * 2, segments=2)
+    header.update(w=snap(generator.uniform(28, 64) / 4) * 4, l=1.0, fingers=4)
+    table["bias"]["resistor"].update(l=snap(generator.uniform(40, 80) / 2) * 2, segments=2)
     return table
 
 
