@@ -53,7 +53,7 @@ The plan was reviewed before any design work, and its findings are kept in "Desi
      - At ss, -40 C, 1.1 V the inverter's gm/ID is about 48 per volt, so the planned bias gave a phi1 time constant of 13 ns to 15 ns.
      - medium
      - At least 110 uS for each amplifier at the slow corners, the header limit set for the fast corner.
-     - spec amplifier_gm of ``signoff run`` on the extracted amplifier_pair at all 25 corners (least value 128 uS, at ss_m40_1v1_rc_high). The time constant itself: the decision row's memory case.
+     - spec amplifier_gm of ``signoff run`` on the extracted amplifier_pair at all 25 corners (least value 122 uS, at sf_m40_1v1, in the run of ``doc/amplifier_pair.rst``). The time constant itself: the decision row's memory case.
      - gm met; settling open
    * - R8
      - The CI budget undercounted the Monte Carlo and fault runs.
@@ -78,13 +78,13 @@ A second reading of the plan found three more cases. Each was checked by the sho
      - covered by
      - state
    * - 1
-     - The reset switches need an edge about 35 ns after phi1 rises, and no buffer can anticipate phi1's fall at 45 ns. A delay derived from phi1's rise varies too much: a four-stage inverter chain gave 42 ns at tt and 91 ns at ss, -40 C, 1.1 V (``study/clock/delay_chain.sp``), a ratio of 2.2 where 1.29 already closes the 10 ns gap.
+     - The reset switches need an edge about 35 ns after phi1 rises, and no buffer can anticipate phi1's fall at 45 ns. A delay derived from phi1's rise varies too much: a four-stage inverter chain gave 42 ns at tt and 91 ns at ss, -40 C, 1.1 V (``study/clock/delay_corners.py``), a ratio of 2.2 where 1.29 already closes the 10 ns gap.
      - high
      - The early reset phase becomes the input port phi1e, high from 0 ns to 35 ns and supplied with phi1.
      - the transient bench and the later clock-generator tile, both driving phi1e
      - not built, listed under spec decision and common_mode
    * - 2
-     - The gain and common-mode rows are run without mismatch, although the small load devices set both. A 40-sample run of the amplifier bench at ss_m40_1v1 on the present sizes gave a gain difference between the halves of 6.8 % sigma at A = 24, so the term delta A vid / 2 at vid = 20 mV is 16 mV at one sigma against its 10 mV budget.
+     - The gain and common-mode rows are run without mismatch, although the small load devices set both. A 40-sample run of the amplifier bench at ss_m40_1v1 on the present sizes gave a gain difference between the halves of 8.0 % sigma at A = 23.4 (``doc/amplifier_pair.rst``), so the term delta A vid / 2 at vid = 20 mV is 19 mV at one sigma against its 10 mV budget.
      - high
      - The mismatch bench will also print the gain and the signed vocm shift at vid = +20 mV and -20 mV, held at 3 sigma to the specification's limits. The loads must then be sized for matching, and the cold-corner gain brought down.
      - the mismatch bench, spec gain and spec common_mode

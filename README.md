@@ -50,7 +50,7 @@ The block's interface, as planned for the whole comparator:
 | outp, outm | output | decision, held for a full period |
 | vdd, vss | supply | 1.2 V nominal, 1.1 V to 1.3 V |
 
-The early reset phase is an input because the reset switches must open about 10 ns before phi1 falls, and no buffer inside the block can anticipate that edge. An inverter chain timed for 35 ns at tt is 2.2 times slower at ss, -40 C, 1.1 V (`study/clock/delay_chain.sp`).
+The early reset phase is an input because the reset switches must open about 10 ns before phi1 falls, and no buffer inside the block can anticipate that edge. A four-stage inverter chain that takes 42 ns at tt takes 91 ns at ss, -40 C, 1.1 V (`study/clock/delay_corners.py`).
 
 The decision depends on the input in both phases, because C1 samples the opposite input in phi1 and its own in phi2. The differential output is A times the sum of vid at the end of phi1 and vid at the decision. inp and inm, including their common mode, must therefore be settled by 10 ns and held until 100 ns of each period. The transient bench changes them only at the edges of that window.
 
