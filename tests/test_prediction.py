@@ -57,4 +57,4 @@ def test_garbled_parameter_is_named():
 
 def test_unknown_load_source():
     with pytest.raises(prediction.PredictionError, match="load source"):
-        prediction.amplifier_gain(OP, load_source="nokit")
+        prediction.amplifier_gain(OP, load_source="vss")

@@ -24,7 +24,7 @@ make test     # the tests
 | Magic, netgen, KLayout | called by `signoff` |
 | SKY130 PDK (sky130A under `$PDK_ROOT`) | models, layer map and rule decks |
 
-The Python packages are numpy, scipy, sympy, jinja2 and klayout, with pytest for the tests, all installed from PyPI by `make venv`. Every package named in the requirements is served, so none stands in for another. No apt packages are needed beyond the tools above.
+The Python packages are numpy, jinja2 and klayout, with pytest for the tests, all installed from PyPI by `make venv`. scipy and sympy, which the sizing engine will use, are added when it lands. Every package named in the requirements is served by PyPI, so none stands in for another. No apt packages are needed beyond the tools above.
 
 ## Cells
 
