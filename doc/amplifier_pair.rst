@@ -3,7 +3,7 @@ Amplifier pair
 
 ``amplifier_pair`` contains the two inverter amplifiers of the comparator with their loads, headers and bias branch. Each half is a CMOS inverter (``xa_n``, ``xa_p``) loaded by a diode-connected inverter (``xa_ln``, ``xa_lp``) whose sources are on vss and vdd. The amplifier's PMOS source is the node ``hdr_a`` under its own PMOS header ``xa_h``. The header gates share the node ``bias``, which a diode-connected PMOS sets from a res_xhigh_po resistor to vss. The cell holds no ideal element.
 
-The gain of each half at its trip point is A = gm / (gm_load + gds). At the slow corners the header is in triode and both transistors of the inverter contribute to gm. At the fast and hot corners the header limits the current, which takes the amplifier PMOS out of the signal path and halves gm, so the gain falls from 24 at ss, -40 C to 9.9 at ff, 125 C.
+The gain of each half at its trip point is A = gm / (gm_load + gds). At the slow corners the header is in triode and both transistors of the inverter contribute to gm. At the fast and hot corners the header limits the current, which takes most of the amplifier PMOS out of the signal path, so the gain falls from 24 at ss, -40 C to 9.9 at ff, 125 C in the sign-off run below.
 
 Ports
 -----
@@ -232,21 +232,21 @@ Gain prediction
 Mismatch
 --------
 
-A 40-sample run of the amplifier bench at ss_m40_1v1 on the schematic (``signoff sim signoff/offset_comparator.toml amplifier --schematic --corner ss_m40_1v1 --samples 40``, outside sign-off, read by ``study/amplifier/halves_mismatch.py``) gave a gain difference between the two halves of 8.0 % sigma at a mean A of 23.4. At vid = 20 mV the common-mode term delta A vid / 2 is then 19 mV at one sigma, against its budget of 10 mV in the whole block. This is listed in ``signoff/pending`` and in the design review table. All four rows held in every sample.
+A 40-sample run of the amplifier bench at ss_m40_1v1 on the schematic (``signoff sim signoff/offset_comparator.toml amplifier --schematic --corner ss_m40_1v1 --samples 40``, outside sign-off, read by ``study/amplifier/halves_mismatch.py``) on commit a23d953 gave a gain difference between the two halves of 8.0 % sigma at a mean A of 23.4. At vid = 20 mV the common-mode term delta A vid / 2 is then 19 mV at one sigma, against its budget of 10 mV in the whole block. This is listed in ``signoff/pending`` and in the design review table. All four rows held in every sample at that corner.
 
 Sizing
 ------
 
-The sizes were found with ``study/amplifier/sweep.py``, which writes the netlist of a size variant and runs the bench at all 25 corners, and ``study/amplifier/search.py``, a random search around a chosen region. These attempts came before the committed sizes:
+The sizes were found with ``study/amplifier/sweep.py``, which writes the netlist of a size variant and runs the bench at all 25 corners, and ``study/amplifier/search.py``, a random search around a chosen region. These attempts came before the committed sizes, each run on the schematic at the 25 corners with ``sweep.py`` unless another run is named:
 
 1. The plan's check sizes (amplifier 12/24 um at L = 0.35 um, load 0.42/0.84 um at L = 0.35 um, header 20/1 um, 50 um resistor) gave A from 5.0 to 10.9, which misses the gain row at 22 corners. At L = 0.35 um the amplifier's own gds sets most of the output conductance, so the gain falls wherever the intrinsic gain falls.
 2. Longer loads (L = 0.5 um to 0.8 um) raised the least A to 8.3 but moved the shift to -70 mV at the cold corners, where A rose to 16. A load PMOS on the header node instead of vdd gave A above 11 but shifts of -84 mV to -200 mV at every corner, because the saturated header then feeds the output from a fixed current.
-3. An amplifier at L = 0.7 um with loads at L = 1.0 um narrowed the gain spread, and a load P/N ratio of 2.5 centred the shift. With 56/80 um and a 54 um resistor every row was met, but with only 6 % margin on the current.
-4. A search of 160 variants around that point (seed 2) gave the committed sizes, rounded, with at least 11 % margin on every row.
+3. An amplifier at L = 0.7 um with loads at L = 1.0 um narrowed the gain spread, and a load P/N ratio of 2.5 centred the shift. With 56/80 um and a 54 um resistor every row was met, but the sign-off run of ``.ci/run`` on commit 2926441 left only 5.7 % margin on the current (117.9 uA on the extracted layout).
+4. A search of 160 variants around that point (seed 2) gave the committed sizes, rounded, with at least 11 % margin on every row in the sign-off run above.
 
 The gain still spreads from 9.9 to 24 over the corners, because the header removes the amplifier PMOS from the signal path only where it limits the current.
 
 Seconds per run
 ---------------
 
-``study/amplifier/bench_seconds.py`` ran the bench five times at tt on the extracted netlist from ``signoff extract`` (commit a23d953), one ngspice thread each, with other work running on the machine. The median was 4.2 s and the largest 4.3 s a run, model loading included. In the CI run above, on two cores, the whole ``signoff run`` took 54 s, of which the 25 bench runs were the larger part.
+``study/amplifier/bench_seconds.py`` ran the bench five times at tt on the extracted netlist from ``signoff extract`` (commit a23d953), one ngspice thread each, with other work running on the machine. The median was 4.2 s and the largest 4.3 s a run, model loading included. In the CI run above, on two cores, the spec check, which runs the bench at the 25 corners, took 54 s of the sign-off run's wall time.

@@ -1,13 +1,37 @@
 """Amplifier budget rows"""
 
 import math
+import tomllib
+from pathlib import Path
 
-# Figure of the amplifier bench: (least, greatest), None where unbounded
-AMPLIFIER_ROWS = {"gain": (8.5, None), "gm_us": (110.0, None), "supply_ua": (None, 125.0), "shift_mv": (-25.0, 25.0)}
+CONFIG = Path(__file__).resolve().parents[1] / "signoff/offset_comparator.toml"
 
 
 class RowError(ValueError):
     """Figures that can't be judged."""
+
+
+def bench_rows(bench="amplifier", config=CONFIG):
+    """{figure: (least, greatest)} of the configuration's rows on one bench, None where unbounded."""
+    config = Path(config)
+    try:
+        table = tomllib.loads(config.read_text())
+    except FileNotFoundError:
+        raise RowError(f"{config}: no such configuration") from None
+    except tomllib.TOMLDecodeError as error:
+        raise RowError(f"{config}: not valid TOML ({error})") from None
+    found = {}
+    for index, row in enumerate(table.get("spec", [])):
+        figure = row.get("figure", "")
+        if not figure.startswith(f"{bench}."):
+            continue
+        bounds = (row.get("min"), row.get("max"))
+        if all(bound is None for bound in bounds) or not all(bound is None or isinstance(bound, (int, float)) for bound in bounds):
+            raise RowError(f"{config}: spec[{index}].min/max: {bounds!r} are not bounds")
+        found[figure.split(".", 1)[1]] = tuple(None if bound is None else float(bound) for bound in bounds)
+    if not found:
+        raise RowError(f"{config}: spec: no row on the bench {bench}")
+    return found
 
 
 def worst(values, least, greatest, name="figure"):
@@ -28,7 +52,7 @@ def worst(values, least, greatest, name="figure"):
     return min(values, key=lambda value: min(value - least, greatest - value))
 
 
-def misses(figures, rows=AMPLIFIER_ROWS, where="run"):
+def misses(figures, rows, where="run"):
     """{figure: worst value} of every row that the figures miss; a figure that is absent is an error."""
     missed = {}
     for name, (least, greatest) in rows.items():

@@ -16,11 +16,12 @@ def main():
                                   ROOT / "build/study/crossings", workers=6)
 
     # Print each crossing and any row that it misses
+    bounds_of = rows.bench_rows()
     misses = 0
     print(f"{'corner':24} {'gain':>7} {'gm_us':>7} {'supply_ua':>9} {'shift_mv':>9}")
     for name, figures in results.items():
-        worst = {key: rows.worst(figures[key], *bounds, f"{name}: {key}") for key, bounds in rows.AMPLIFIER_ROWS.items()}
-        missed = rows.misses(figures, where=name)
+        missed = rows.misses(figures, bounds_of, where=name)
+        worst = {key: rows.worst(figures[key], *bounds, f"{name}: {key}") for key, bounds in bounds_of.items()}
         misses += bool(missed)
         print(f"{name:24} {worst['gain']:7.2f} {worst['gm_us']:7.1f} {worst['supply_ua']:9.1f} {worst['shift_mv']:9.2f}"
               + (f"  misses {', '.join(missed)}" if missed else ""))

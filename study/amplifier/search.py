@@ -8,9 +8,8 @@ import tomllib
 from pathlib import Path
 
 from sweep import ROOT, evaluate
-from wharf import benches, sizes
+from wharf import benches, rows, sizes
 
-LIMITS = {"gain": 8.5, "gm_us": 110.0, "supply_ua": 125.0, "shift": 25.0}
 
 
 def snap(value, grid=0.005):
@@ -19,9 +18,10 @@ def snap(value, grid=0.005):
 
 def margin(summary):
     """Smallest relative margin over the four rows; positive when all are met."""
-    return min(summary["gain"] / LIMITS["gain"] - 1, summary["gm_us"] / LIMITS["gm_us"] - 1,
-               1 - summary["supply_ua"] / LIMITS["supply_ua"],
-               1 - max(-summary["shift_low"], summary["shift_high"]) / LIMITS["shift"])
+    bounds_of = rows.bench_rows()
+    return min(summary["gain"] / bounds_of["gain"][0] - 1, summary["gm_us"] / bounds_of["gm_us"][0] - 1,
+               1 - summary["supply_ua"] / bounds_of["supply_ua"][1],
+               1 - summary["shift_high"] / bounds_of["shift_mv"][1], 1 - summary["shift_low"] / bounds_of["shift_mv"][0])
 
 
 def draw(generator, base):

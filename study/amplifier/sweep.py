@@ -32,12 +32,13 @@ def evaluate(table, folder, corner_list, workers):
     cell = folder / "amplifier_pair.spice"
     cell.write_text(netlist.amplifier_pair(sizes.load(path)))
     results = benches.run_corners(ROOT / "benches/amplifier.sp", cell, corner_list, folder, workers)
-    every = {name: [value for figures in results.values() for value in figures[name]] for name in rows.AMPLIFIER_ROWS}
+    bounds_of = rows.bench_rows()
+    every = {name: [value for figures in results.values() for value in figures[name]] for name in bounds_of}
     summary = {
-        "gain": rows.worst(every["gain"], *rows.AMPLIFIER_ROWS["gain"]),
+        "gain": rows.worst(every["gain"], *bounds_of["gain"]),
         "gain_max": max(every["gain"]),
-        "gm_us": rows.worst(every["gm_us"], *rows.AMPLIFIER_ROWS["gm_us"]),
-        "supply_ua": rows.worst(every["supply_ua"], *rows.AMPLIFIER_ROWS["supply_ua"]),
+        "gm_us": rows.worst(every["gm_us"], *bounds_of["gm_us"]),
+        "supply_ua": rows.worst(every["supply_ua"], *bounds_of["supply_ua"]),
         "shift_low": min(every["shift_mv"]),
         "shift_high": max(every["shift_mv"]),
     }
