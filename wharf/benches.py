@@ -5,9 +5,10 @@ import math
 import os
 import re
 import subprocess
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
+
+from wharf import tables
 
 SPICEINIT = "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\nset numdgt=10\n"
 VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
@@ -34,12 +35,7 @@ class Corner:
 def corners(limits_path):
     """The corners of a limits file."""
     path = Path(limits_path)
-    try:
-        table = tomllib.loads(path.read_text())
-    except FileNotFoundError:
-        raise BenchError(f"{path}: no such limits file") from None
-    except tomllib.TOMLDecodeError as error:
-        raise BenchError(f"{path}: not valid TOML ({error})") from None
+    table = tables.read(path, BenchError, "limits file")
     found = []
     for index, entry in enumerate(table.get("corner", [])):
         try:

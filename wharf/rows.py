@@ -1,8 +1,9 @@
 """Amplifier budget rows"""
 
 import math
-import tomllib
 from pathlib import Path
+
+from wharf import tables
 
 CONFIG = Path(__file__).resolve().parents[1] / "signoff/offset_comparator.toml"
 
@@ -14,12 +15,7 @@ class RowError(ValueError):
 def bench_rows(bench="amplifier", config=CONFIG):
     """{figure: (least, greatest)} of the configuration's rows on one bench, None where unbounded."""
     config = Path(config)
-    try:
-        table = tomllib.loads(config.read_text())
-    except FileNotFoundError:
-        raise RowError(f"{config}: no such configuration") from None
-    except tomllib.TOMLDecodeError as error:
-        raise RowError(f"{config}: not valid TOML ({error})") from None
+    table = tables.read(config, RowError, "configuration")
     found = {}
     for index, row in enumerate(table.get("spec", [])):
         figure = row.get("figure", "")

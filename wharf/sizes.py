@@ -2,8 +2,9 @@
 
 import dataclasses
 import math
-import tomllib
 from pathlib import Path
+
+from wharf import tables
 
 MOS_DEVICES = {"nfet_01v8_lvt": "n", "pfet_01v8_lvt": "p"}
 RESISTOR_DEVICES = ("res_xhigh_po",)
@@ -130,12 +131,7 @@ def _resistor(path, table):
 def load(path):
     """Read and check a sizes file."""
     path = Path(path)
-    try:
-        table = tomllib.loads(path.read_text())
-    except FileNotFoundError:
-        raise SizesError(f"{path}: no such sizes file") from None
-    except tomllib.TOMLDecodeError as error:
-        raise SizesError(f"{path}: not valid TOML ({error})") from None
+    table = tables.read(path, SizesError, "sizes file")
 
     # Check every device slot
     mos = {slot: _mos(path, table, slot, kind) for slot, kind in MOS_SLOTS.items()}
