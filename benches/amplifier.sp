@@ -63,6 +63,11 @@ foreach half a b
   let shift_mv = (($out_-18m + $out_18m) / 2 - $out_0) * 1e3
   echo half $half trip $trip
   print gain gm_us shift_mv
+  set gain_$half = $&gain
 end
+
+* gain difference of the halves, which mismatch alone sets
+let gain_difference_pct = 200 * ($gain_a - $gain_b) / ($gain_a + $gain_b)
+print gain_difference_pct
 .endc
 .end
