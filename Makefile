@@ -4,9 +4,13 @@ PYTHON ?= .venv/bin/python
 BASE_PYTHON ?= python3
 SIZES := targets/comparator_1v2.sizes.toml
 CONFIG := signoff/offset_comparator.toml
-LAYOUT_SOURCES := $(wildcard wharf/layout/*.py)
+CELLS := $(shell grep -v '^\#' wharf/cells/register.txt)
+SOURCES := $(wildcard wharf/*.py wharf/cells/*.py wharf/layout/*.py) wharf/cells/register.txt
 
-.PHONY: all venv netlists layouts signoff test clean
+# Run at most 4 ngspice processes at once, and no more than there are cores
+JOBS ?= $(shell cores=$$(nproc); [ $$cores -gt 4 ] && cores=4; echo $$cores)
+
+.PHONY: all venv netlists layouts signoff test characterise clean
 
 all: signoff
 
@@ -20,22 +24,30 @@ venv: .venv/.installed
 	touch $@
 
 # Write the netlists; signoff compares them with the committed cells/
-netlists: build/cells/amplifier_pair.spice
+netlists: $(CELLS:%=build/cells/%.spice)
 
-build/cells/amplifier_pair.spice: $(SIZES) wharf/netlist.py wharf/templates/amplifier_pair.spice.j2 | venv
-	$(PYTHON) -m wharf.cli netlist $(SIZES) build/cells
+build/cells/%.spice: $(SIZES) $(SOURCES) | venv
+	$(PYTHON) -m wharf netlist $(SIZES) build/cells --cell $*
 
 # Draw the layouts
-layouts: build/gds/amplifier_pair.gds
+layouts: $(CELLS:%=build/gds/%.gds)
 
-build/gds/amplifier_pair.gds: $(SIZES) $(LAYOUT_SOURCES) | venv
-	$(PYTHON) -m wharf.layout $(SIZES) build/gds
+build/gds/%.gds: $(SIZES) $(SOURCES) | venv
+	$(PYTHON) -m wharf layout $(SIZES) build/gds --cell $*
 
 signoff: netlists layouts
-	signoff run $(CONFIG)
+	signoff run $(CONFIG) -j $(JOBS)
 
-test: venv
+# The tests simulate the built netlists and extract the built layouts
+test: venv netlists layouts
 	$(PYTHON) -m pytest -v
+
+# Run the studies that sign-off leaves out; each takes minutes
+characterise: netlists layouts
+	signoff sim study/amplifier/crossings.toml amplifier --schematic -j $(JOBS) --out build/study/crossings
+	signoff sim $(CONFIG) amplifier --schematic --corner ss_m40_1v1 --samples 40 -j $(JOBS) --out build/study/halves_mismatch
+	signoff sim study/clock/delay_chain.toml delay_chain --schematic -j $(JOBS) --out build/study/delay_chain
+	$(PYTHON) study/amplifier/bench_seconds.py
 
 clean:
 	rm -rf build

@@ -5,9 +5,10 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
+from wharf import cli
 from wharf import sizes as sizes_module
-from wharf.layout import __main__ as command
-from wharf.layout import amplifier_pair, tech
+from wharf.cells import amplifier_pair
+from wharf.layout import tech
 
 ROOT = Path(__file__).resolve().parent.parent
 SIZES_FILES = {
@@ -33,6 +34,13 @@ def _um(value):
     return round(value * 0.001, 3)
 
 
+def _write(sizes, folder, layers):
+    drawn = amplifier_pair.layout(sizes, layers)
+    path = folder / f"{amplifier_pair.NAME}.gds"
+    drawn.layout.write(str(path))
+    return path, drawn
+
+
 @pytest.fixture(scope="module")
 def layers():
     return tech.load()
@@ -41,14 +49,14 @@ def layers():
 @pytest.mark.parametrize("case", sorted(SIZES_FILES))
 def test_drawn_devices_match_sizes(case, layers, tmp_path):
     sizes = sizes_module.load(SIZES_FILES[case])
-    path, drawn = amplifier_pair.write(SIZES_FILES[case], tmp_path, layers)
+    path, drawn = _write(sizes, tmp_path, layers)
     print(f"{case}: wrote {path.name}, {drawn.size[0]:.2f} x {drawn.size[1]:.2f} um")
 
     # Read the gates back from the written GDS
     layout = db.Layout()
     layout.read(str(path))
-    top = layout.cell(amplifier_pair.CELL)
-    assert top is not None, f"{path} has no cell {amplifier_pair.CELL}"
+    top = layout.cell(amplifier_pair.NAME)
+    assert top is not None, f"{path} has no cell {amplifier_pair.NAME}"
     gates = _region(layout, top, layers, "diff") & _region(layout, top, layers, "poly")
     gate_boxes = [polygon.bbox() for polygon in gates.each()]
 
@@ -77,18 +85,19 @@ def test_drawn_devices_match_sizes(case, layers, tmp_path):
     # Measure the resistor bodies
     bodies = [polygon.bbox() for polygon in _region(layout, top, layers, "poly.res").each()]
     print(f"{case}: {len(bodies)} resistor segments of {[_um(box.width()) for box in bodies]} um")
-    assert len(bodies) == sizes.resistor.segments
+    resistor = sizes["bias.resistor"]
+    assert len(bodies) == resistor.segments
     for body in bodies:
-        assert _um(body.width()) == pytest.approx(sizes.resistor.segment_length, abs=1e-6)
-        assert _um(body.height()) == pytest.approx(sizes.resistor.w, abs=1e-6)
+        assert _um(body.width()) == pytest.approx(resistor.segment_length, abs=1e-6)
+        assert _um(body.height()) == pytest.approx(resistor.w, abs=1e-6)
 
 
 def test_ports_labelled_in_top_cell(layers, tmp_path):
-    path, _ = amplifier_pair.write(SIZES_FILES["committed"], tmp_path, layers)
+    path, _ = _write(sizes_module.load(SIZES_FILES["committed"]), tmp_path, layers)
     layout = db.Layout()
     layout.read(str(path))
-    assert [cell.name for cell in layout.top_cells()] == [amplifier_pair.CELL]
-    top = layout.cell(amplifier_pair.CELL)
+    assert [cell.name for cell in layout.top_cells()] == [amplifier_pair.NAME]
+    top = layout.cell(amplifier_pair.NAME)
     texts = set()
     for name in ("met1.label", "met2.label"):
         layer, datatype = layers[name]
@@ -119,7 +128,7 @@ def test_missing_layer(tmp_path):
 
 
 def test_command_prints_what_it_writes(tmp_path, capsys):
-    assert command.main([str(SIZES_FILES["small"]), str(tmp_path)]) == 0
+    assert cli.main(["layout", str(SIZES_FILES["small"]), str(tmp_path)]) == 0
     printed = capsys.readouterr().out
     print(printed, end="")
     assert str(tmp_path / "amplifier_pair.gds") in printed

@@ -10,53 +10,73 @@ ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests/cases/sizes"
 
 
-def test_committed_sizes_load():
-    table = sizes.load(ROOT / "targets/comparator_1v2.sizes.toml")
-    print("amplifier nmos", table["amplifier.nmos"])
-    assert table["amplifier.nmos"].l >= sizes.MIN_LENGTH
-    assert table.resistor.segments >= 1
-
-
-@pytest.mark.parametrize("case, field, words", [
-    ("missing_field.toml", "header.pmos.w", "missing"),
-    ("garbled.toml", "", "not valid TOML"),
-    ("garbled_field.toml", "header.pmos.w", "'twenty' is not a positive number"),
-    ("unknown_device.toml", "amplifier.pmos.device", "unknown device 'pfet_01v8_nokit'"),
-    ("short_length.toml", "amplifier.nmos.l", "under the 0.35 um minimum"),
-    ("wrong_type.toml", "load.nmos.device", "not a n-channel device"),
-])
-def test_bad_sizes_name_file_and_field(case, field, words):
+def _refused(case):
     print("reading", case)
     with pytest.raises(sizes.SizesError) as error:
         sizes.load(CASES / case)
     message = str(error.value)
     print("  ", message)
-    assert str(CASES / case) in message
-    assert f": {field}:" in message if field else True
+    return message
+
+
+def test_committed_sizes_load():
+    table = sizes.load(ROOT / "targets/comparator_1v2.sizes.toml")
+    print("amplifier nmos", table["amplifier.nmos"])
+    assert table["amplifier.nmos"].l >= sizes.MIN_LENGTH
+    assert table["bias.resistor"].segments >= 1
+
+
+@pytest.mark.parametrize("case, field, words", [
+    ("missing_field.toml", "header.pmos.w", "missing"),
+    ("garbled_field.toml", "header.pmos.w", "'twenty' is not a positive number"),
+    ("unknown_device.toml", "amplifier.pmos.device", "unknown device 'pfet_01v8_nokit'"),
+    ("short_length.toml", "amplifier.nmos.l", "under the 0.35 um minimum"),
+    ("length_just_under.toml", "amplifier.nmos.l", "0.345 um is under the 0.35 um minimum"),
+    ("wrong_type.toml", "load.nmos.device", "not a n-channel device"),
+    ("finger_under_minimum.toml", "amplifier.nmos.w", "0.415 um a finger is under the 0.42 um minimum"),
+    ("finger_off_grid.toml", "amplifier.nmos.w", "3.0025 um is off the 0.005 um grid"),
+    ("zero_fingers.toml", "amplifier.pmos.fingers", "0 is not a whole number of 1 or more"),
+    ("half_finger.toml", "amplifier.pmos.fingers", "1.5 is not a whole number of 1 or more"),
+    ("zero_width.toml", "load.pmos.w", "0 is not a positive number"),
+    ("negative_width.toml", "header.pmos.w", "-20.0 is not a positive number"),
+    ("true_width.toml", "bias.pmos.w", "True is not a positive number"),
+    ("false_length.toml", "load.nmos.l", "False is not a positive number"),
+    ("resistor_width.toml", "bias.resistor.w", "0.5 um is not one of the widths"),
+    ("unknown_resistor.toml", "bias.resistor.device", "unknown device 'res_nokit_po'"),
+    ("unknown_source.toml", "load.source", "'ldo' is not one of vdd, header"),
+    ("garbled.toml", "load.nmos.w", "not valid TOML at line 20"),
+    ("garbled_length.toml", "amplifier.nmos.l", "not valid TOML at line 6"),
+    ("garbled_top_level.toml", "supply", "not valid TOML at line 3"),
+])
+def test_bad_sizes_name_file_and_field(case, field, words):
+    message = _refused(case)
+    assert message.startswith(f"{CASES / case}: ")
+    assert f": {field}: " in message
     assert words in message
 
 
 def test_garbled_names_the_line():
-    with pytest.raises(sizes.SizesError) as error:
-        sizes.load(CASES / "garbled.toml")
-    assert "line" in str(error.value)
+    message = _refused("garbled_length.toml")
+    assert "'l = 1.2.3'" in message
+
+
+def test_open_header_names_the_line_and_no_field():
+    message = _refused("garbled_header.toml")
+    assert message.startswith(f"{CASES / 'garbled_header.toml'}: not valid TOML at line 24: '[load.pmos' (")
+    assert "load.pmos." not in message
 
 
 def test_missing_file():
-    with pytest.raises(sizes.SizesError, match="no such sizes file"):
-        sizes.load(CASES / "absent.toml")
+    message = _refused("absent.toml")
+    assert message == f"{CASES / 'absent.toml'}: no such sizes file"
 
 
-def test_length_at_the_minimum_passes(tmp_path):
-    text = (CASES / "short_length.toml").read_text().replace("l = 0.3\n", "l = 0.35\n", 1)
-    path = tmp_path / "at_minimum.toml"
-    path.write_text(text)
-    assert sizes.load(path)["amplifier.nmos"].l == 0.35
-
-
-def test_length_just_under_the_minimum_fails(tmp_path):
-    text = (CASES / "short_length.toml").read_text().replace("l = 0.3\n", "l = 0.345\n", 1)
-    path = tmp_path / "just_under.toml"
-    path.write_text(text)
-    with pytest.raises(sizes.SizesError, match="amplifier.nmos.l"):
-        sizes.load(path)
+@pytest.mark.parametrize("case, slot, figure, value", [
+    ("length_at_minimum.toml", "amplifier.nmos", "l", 0.35),
+    ("finger_at_minimum.toml", "amplifier.nmos", "finger_width", 0.42),
+])
+def test_value_at_the_minimum_loads(case, slot, figure, value):
+    print("reading", case)
+    found = getattr(sizes.load(CASES / case)[slot], figure)
+    print(f"   {slot} {figure} = {found}")
+    assert found == pytest.approx(value, abs=1e-9)

@@ -4,35 +4,44 @@ from pathlib import Path
 
 import jinja2
 
+from wharf import cells
 from wharf import sizes as sizes_module
 
-TEMPLATES = Path(__file__).parent / "templates"
+
+class NetlistError(ValueError):
+    """A netlist that can't be written from its sizes."""
 
 
-def _size(mos):
-    return f"w={mos.w:g} l={mos.l:g} nf={mos.fingers}"
+def _number(value):
+    return f"{value:.6g}"
 
 
-def _environment():
-    environment = jinja2.Environment(loader=jinja2.FileSystemLoader(TEMPLATES), undefined=jinja2.StrictUndefined,
-                                     keep_trailing_newline=True)
-    environment.filters["size"] = _size
-    return environment
+def mos_line(device, mos_sizes, junctions):
+    """One MOS instance with its size and the junction geometry that the layout draws."""
+    mos = mos_sizes[device.slot]
+    if device.name not in junctions:
+        raise NetlistError(f"{device.name}: the floorplan draws no diffusion for it")
+    junction = junctions[device.name]
+    return (f"{device.name} {device.drain} {device.gate} {device.source} {device.bulk} {mos.model} "
+            f"w={mos.w:g} l={mos.l:g} nf={mos.fingers} "
+            f"as={_number(junction.source_area)} ad={_number(junction.drain_area)} "
+            f"ps={_number(junction.source_perimeter)} pd={_number(junction.drain_perimeter)}")
 
 
-def amplifier_pair(sizes, source_name=None):
-    """The schematic netlist of amplifier_pair as text."""
-    load_node = {half: "vdd" if sizes.load_source == "vdd" else f"hdr_{half}" for half in ("a", "b")}
-    template = _environment().get_template("amplifier_pair.spice.j2")
-    return template.render(source=source_name or sizes.path.as_posix(), mos=sizes.mos, resistor=sizes.resistor,
-                           load_node=load_node)
+def render(template, **values):
+    """A netlist template filled in; a value that the template names and does not get is an error."""
+    environment = jinja2.Environment(undefined=jinja2.StrictUndefined, keep_trailing_newline=True)
+    return environment.from_string(template).render(**values)
 
 
-def write_cells(sizes_path, folder):
-    """Write every cell netlist of a sizes file into folder and return the paths."""
+def write_cells(sizes_path, folder, names=None):
+    """Write the netlists of the named cells, or of every registered cell, and return the paths."""
     sizes = sizes_module.load(sizes_path)
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    path = folder / "amplifier_pair.spice"
-    path.write_text(amplifier_pair(sizes, Path(sizes_path).as_posix()))
-    return [path]
+    written = []
+    for name in names or cells.names():
+        path = folder / f"{name}.spice"
+        path.write_text(cells.module(name).netlist_text(sizes, Path(sizes_path).as_posix()))
+        written.append(path)
+    return written

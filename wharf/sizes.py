@@ -4,25 +4,14 @@ import dataclasses
 import math
 from pathlib import Path
 
-from wharf import tables
+from wharf import cells, tables
 
 MOS_DEVICES = {"nfet_01v8_lvt": "n", "pfet_01v8_lvt": "p"}
 RESISTOR_DEVICES = ("res_xhigh_po",)
 RESISTOR_WIDTHS = (0.35, 0.69, 1.41, 2.85, 5.73)
 MIN_LENGTH = 0.35
 MIN_FINGER_WIDTH = 0.42
-LOAD_SOURCES = ("vdd", "header")
 GRID = 0.005
-
-# Each slot of the cell and the channel type it takes
-MOS_SLOTS = {
-    "amplifier.nmos": "n",
-    "amplifier.pmos": "p",
-    "load.nmos": "n",
-    "load.pmos": "p",
-    "header.pmos": "p",
-    "bias.pmos": "p",
-}
 
 
 class SizesError(ValueError):
@@ -65,11 +54,14 @@ class Resistor:
 class Sizes:
     path: Path
     mos: dict
-    load_source: str
-    resistor: Resistor
+    resistors: dict
+    choices: dict
 
     def __getitem__(self, slot):
-        return self.mos[slot]
+        for group in (self.mos, self.resistors, self.choices):
+            if slot in group:
+                return group[slot]
+        raise KeyError(slot)
 
 
 def _field(path, table, dotted):
@@ -116,28 +108,37 @@ def _mos(path, table, slot, kind):
     return mos
 
 
-def _resistor(path, table):
-    device = _field(path, table, "bias.resistor.device")
+def _resistor(path, table, slot):
+    device = _field(path, table, f"{slot}.device")
     if device not in RESISTOR_DEVICES:
-        raise SizesError(f"{path}: bias.resistor.device: unknown device {device!r}; known are {', '.join(RESISTOR_DEVICES)}")
-    resistor = Resistor(device, _number(path, table, "bias.resistor.w"), _number(path, table, "bias.resistor.l"),
-                        _count(path, table, "bias.resistor.segments"))
+        raise SizesError(f"{path}: {slot}.device: unknown device {device!r}; known are {', '.join(RESISTOR_DEVICES)}")
+    resistor = Resistor(device, _number(path, table, f"{slot}.w"), _number(path, table, f"{slot}.l"),
+                        _count(path, table, f"{slot}.segments"))
     if resistor.w not in RESISTOR_WIDTHS:
-        raise SizesError(f"{path}: bias.resistor.w: {resistor.w} um is not one of the widths {RESISTOR_WIDTHS}")
-    _on_grid(path, "bias.resistor.l", resistor.segment_length)
+        raise SizesError(f"{path}: {slot}.w: {resistor.w} um is not one of the widths {RESISTOR_WIDTHS}")
+    _on_grid(path, f"{slot}.l", resistor.segment_length)
     return resistor
 
 
+def _choice(path, table, slot, allowed):
+    value = _field(path, table, slot)
+    if value not in allowed:
+        raise SizesError(f"{path}: {slot}: {value!r} is not one of {', '.join(allowed)}")
+    return value
+
+
 def load(path):
-    """Read and check a sizes file."""
+    """Read and check a sizes file against the slots of every registered cell."""
     path = Path(path)
     table = tables.read(path, SizesError, "sizes file")
+    mos, resistors, choices = {}, {}, {}
 
-    # Check every device slot
-    mos = {slot: _mos(path, table, slot, kind) for slot, kind in MOS_SLOTS.items()}
-
-    source = _field(path, table, "load.source")
-    if source not in LOAD_SOURCES:
-        raise SizesError(f"{path}: load.source: {source!r} is not one of {', '.join(LOAD_SOURCES)}")
-
-    return Sizes(path, mos, source, _resistor(path, table))
+    # Check every slot of every cell
+    for cell in cells.modules():
+        for slot, kind in cell.MOS_SLOTS.items():
+            mos[slot] = _mos(path, table, slot, kind)
+        for slot in cell.RESISTOR_SLOTS:
+            resistors[slot] = _resistor(path, table, slot)
+        for slot, allowed in cell.CHOICES.items():
+            choices[slot] = _choice(path, table, slot, allowed)
+    return Sizes(path, mos, resistors, choices)

@@ -1,5 +1,0 @@
-[[corner]]
-name = "tt"
-process = "tt"
-vdd = 1.2
-temp = 27 C

@@ -1,0 +1,86 @@
+"""Bench figures from signoff sim"""
+
+import math
+import os
+import re
+import subprocess
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+NGSPICE_ERROR = re.compile(r"\bngspice:|^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted", re.I)
+
+
+class SimulationError(RuntimeError):
+    """A signoff sim run whose figures can't be used."""
+
+
+def cores():
+    return min(4, len(os.sched_getaffinity(0)))
+
+
+def command(config, benches, corner, folder, schematic=True):
+    netlist = ["--schematic"] if schematic else []
+    return ["signoff", "sim", str(config), *benches, *netlist, "--corner", corner, "-j", str(cores()), "--out", str(folder)]
+
+
+def figures(output, benches, corner, needed=None, where="signoff sim"):
+    """{bench: {figure: value}} from the lines that signoff sim printed for one corner."""
+    errors = [line.strip() for line in output.splitlines() if NGSPICE_ERROR.search(line)]
+    if errors:
+        raise SimulationError(f"{where}: ngspice error: {errors[0]}")
+
+    found = {}
+    for bench in benches:
+        head = f"{bench} {corner}: "
+        line = next((line for line in output.splitlines() if line.startswith(head)), None)
+        if line is None:
+            raise SimulationError(f"{where}: no line for the bench {bench} at {corner}")
+
+        # Read each name=value pair of the line
+        values, spread = {}, set()
+        for word in line[len(head):].split(", "):
+            name, equals, text = word.partition("=")
+            try:
+                ends = [float(end) for end in text.split("..")] if equals else [math.nan]
+            except ValueError:
+                ends = [math.nan]
+            if not all(map(math.isfinite, ends)) or len(ends) > 2:
+                raise SimulationError(f"{where}: {bench} at {corner}: {word!r} is not a figure with a finite number")
+
+            # A figure printed with several values (one per half, say) is one value only where its ends agree
+            if ends[0] != ends[-1]:
+                spread.add(name.strip())
+                continue
+            values[name.strip()] = ends[0]
+
+        # Check the figures that the caller needs
+        wanted = (needed or {}).get(bench, ())
+        spreading = [name for name in wanted if name in spread]
+        if spreading:
+            raise SimulationError(f"{where}: {bench} at {corner}: {', '.join(spreading)} spreads over several values")
+        missing = [name for name in wanted if name not in values]
+        if missing:
+            raise SimulationError(f"{where}: {bench} at {corner}: {', '.join(missing)} missing from {line!r}")
+        found[bench] = values
+    return found
+
+
+def simulate(config, benches, corner, folder, needed=None, schematic=True):
+    """Run signoff sim from the project's root in a fresh folder, and return its figures at one corner."""
+    folder = Path(folder)
+    if folder.exists() and any(folder.iterdir()):
+        raise SimulationError(f"{folder}: the output folder is not empty")
+    line = command(config, benches, corner, folder, schematic)
+    where = f"`{' '.join(line)}` (runs in {folder})"
+    print("running", " ".join(line), flush=True)
+
+    # Catch a missing tool and a hung run as failures of this run
+    try:
+        done = subprocess.run(line, cwd=ROOT, capture_output=True, text=True, timeout=3600)
+    except (OSError, subprocess.TimeoutExpired) as error:
+        raise SimulationError(f"{where}: {error}") from None
+    output = done.stdout + done.stderr
+    print(output, end="")
+    if done.returncode != 0:
+        raise SimulationError(f"{where}: exit code {done.returncode}\n{output}")
+    return figures(output, benches, corner, needed, where)

@@ -1,0 +1,7 @@
+"""wharf entry point"""
+
+import sys
+
+from wharf.cli import main
+
+sys.exit(main())
