@@ -3,7 +3,9 @@ Amplifier pair
 
 ``amplifier_pair`` contains the two inverter amplifiers of the comparator with their loads, headers and bias branch. Each half is a CMOS inverter (``xa_n``, ``xa_p``) loaded by a diode-connected inverter (``xa_ln``, ``xa_lp``) whose sources are on vss and vdd. The amplifier's PMOS source is the node ``hdr_a`` under its own PMOS header ``xa_h``. The header gates share the node ``bias``, which a diode-connected PMOS sets from a res_xhigh_po resistor to vss. The cell holds no ideal element.
 
-The gain of each half at its trip point is A = gm / (gm_load + gds). At the slow corners the header is in triode and both transistors of the inverter contribute to gm. At the fast and hot corners the header limits the current, which takes most of the amplifier PMOS out of the signal path, so the gain falls from 24 at ss, -40 C to 9.9 at ff, 125 C in the sign-off run below.
+The gain of each half at its trip point is A = gm / (gm_load + gds). At -40 C with 1.1 V the header is in triode where the NMOS is slow (ss and sf), and both transistors of the inverter contribute to gm. It is close to the edge of saturation at tt at -40 C with 1.1 V, and saturated at every other corner, ss at 125 C included, where it limits the current and takes most of the amplifier PMOS out of the signal path. The gain therefore falls from 23.8 at ss, -40 C to 9.9 at ff, 125 C in the sign-off run below. The regions are read from the header's gm and gds in the operating point at all 25 corners on the schematic (``signoff sim signoff/offset_comparator.toml amplifier_op --schematic`` on commit 394bb1f), where gds exceeds gm only at ss and sf at -40 C with 1.1 V (99 uS to 139 uS against 41 uS to 44 uS) and is 83 uS against 93 uS at tt at -40 C with 1.1 V.
+
+The four budget rows of the cell are its share of the block's budgets in "Offset-cancelled comparator on SKY130 at 1.2 V", sections "Bias" and "Budgets". A of at least 8.5 keeps 2 A C1 / (C1 + Cin) at 14 or more with C1 near 1 pF. The effective gm of at least 110 uS settles the phi1 node at the slow corners. The 125 uA are the 120 uA of the two amplifiers with their loads and the 5 uA of the bias branch, and the 25 mV shift is the swing-asymmetry term of the common-mode budget.
 
 Ports
 -----
@@ -69,184 +71,74 @@ The sizes are in ``targets/comparator_1v2.sizes.toml``, and the netlist ``cells/
      - 62
      - 2 segments
 
+The netlist writer gives every MOS its source and drain area and perimeter from the stripes that the floorplan draws, each stripe shared equally by the fingers beside it and the dummies' diffusion given to the finger next to them. Schematic simulations therefore carry the junction capacitance of the layout, but not its wiring.
+
 The load is not a scaled copy of the amplifier. Its P/N width ratio of 2.8 against the amplifier's 1.05, and its longer channels, set where the load's own trip point lies, and that centres the swing asymmetry over the corners.
 
 Layout
 ------
 
-The generator ``wharf.layout.amplifier_pair`` draws the cell with the project's own primitives. The amplifier NMOS of both halves share one row, interdigitated ABBA in units of two fingers around a shared drain. The amplifier PMOS row follows the same pattern, with the diffusion broken wherever the sources of ``hdr_a`` and ``hdr_b`` would meet. Every row has a dummy finger at each end. The loads and headers of half a are drawn once and placed again, mirrored about the vertical axis, for half b, and the bias PMOS sits between the headers. The resistor segments run below the NMOS row. A p-tap guard ring surrounds the cell and an n-tap ring the n-well. vdd and vss are labelled on met1 and the inputs and outputs on met2, in the top cell. The cell is 55.0 um by 44.5 um (2443 um2).
+The module ``wharf.cells.amplifier_pair`` draws the cell, in three steps (place, route and pins), with the project's own primitives. The amplifier NMOS of both halves share one row, interdigitated ABBA in units of two fingers around a shared drain. The amplifier PMOS row follows the same pattern, with the diffusion broken wherever the sources of ``hdr_a`` and ``hdr_b`` would meet. Every row has a dummy finger at each end. The loads and headers of half a are drawn once and placed again, mirrored about the vertical axis, for half b, and the bias PMOS sits between the headers. The resistor segments run below the NMOS row. A p-tap guard ring surrounds the cell and an n-tap ring the n-well. vdd and vss are labelled on met1 and the inputs and outputs on met2, in the top cell. The cell is 55.0 um by 44.5 um (2443 um2).
+
+The two halves are not yet mirror images. Both PMOS end dummies sit on hdr_a, and the wiring of the halves runs at different heights to opposite trunks. The layout is redrawn as mirrored halves next.
 
 Figures
 -------
 
 The bench ``benches/amplifier.sp`` finds the trip point of each half by a DC sweep with the output compared to the input. It then steps the input to the trip point and 1 mV and 18 mV either side of it. A is the slope over plus and minus 1 mV, and shift_mv is the mean of the outputs at plus and minus 18 mV less the output at the trip point. The output resistance comes from a test current of plus and minus 0.1 uA into the output, and gm is A divided by it. The supply current is taken with both halves at their trip points.
 
-The table below is the result of ``signoff run`` in ``.ci/run`` on commit a23d953, run on two cores of this machine, on the netlist that Magic extracted from the layout. It shows the value nearest to each limit at each corner, and it was written by ``study/amplifier/corner_table.py`` from that run's ``values.csv``.
+The table below comes from ``signoff run`` in ``.ci/run`` on commit 866e5cf, on two cores, on the netlist that Magic extracted from the layout. It lists the values that the bench printed at each corner, one for each half where the halves differ in the fourth digit. It is generated by ``study/amplifier/corner_table.py`` from that run's ``spec/values.csv``, which is committed as ``doc/runs/866e5cf.values.csv``.
 
-.. list-table::
-   :header-rows: 1
-
-   * - corner
-     - A
-     - gm (uS)
-     - current (uA)
-     - shift (mV)
-   * - tt
-     - 12.26
-     - 479.1
-     - 44.01
-     - 0.616
-   * - tt_m40_1v1
-     - 18.08
-     - 247
-     - 15.57
-     - 1.325
-   * - tt_m40_1v3
-     - 12.83
-     - 509.8
-     - 39.71
-     - 1.793
-   * - tt_125_1v1
-     - 11.28
-     - 473
-     - 55.02
-     - -1.161
-   * - tt_125_1v3
-     - 10.84
-     - 680
-     - 83.34
-     - -3.431
-   * - ss_m40_1v1
-     - 23.23
-     - 128
-     - 7.001
-     - 0.0905
-   * - ss_m40_1v3
-     - 15.83
-     - 380
-     - 26.81
-     - 10.3
-   * - ss_125_1v1
-     - 12.05
-     - 388.5
-     - 43.75
-     - 5.631
-   * - ss_125_1v3
-     - 11.31
-     - 578.6
-     - 69.33
-     - -1.121
-   * - ff_m40_1v1
-     - 14.17
-     - 369
-     - 26.64
-     - -2.395
-   * - ff_m40_1v3
-     - 11.47
-     - 649.2
-     - 53.16
-     - -6.249
-   * - ff_125_1v1
-     - 10.87
-     - 566.9
-     - 67.53
-     - -4.226
-   * - ff_125_1v3
-     - 10.52
-     - 790.6
-     - 99.02
-     - -4.399
-   * - sf_m40_1v1
-     - 22.02
-     - 122.3
-     - 6.712
-     - -3.586
-   * - sf_m40_1v3
-     - 14.09
-     - 354.2
-     - 25.22
-     - 6.859
-   * - sf_125_1v1
-     - 10.6
-     - 368
-     - 41.44
-     - 2.625
-   * - sf_125_1v3
-     - 10.25
-     - 562.5
-     - 67.03
-     - -3.669
-   * - fs_m40_1v1
-     - 16.12
-     - 400.6
-     - 28.8
-     - -2.211
-   * - fs_m40_1v3
-     - 13.08
-     - 681.3
-     - 56.14
-     - -3.806
-   * - fs_125_1v1
-     - 12.3
-     - 593.4
-     - 71.18
-     - -4.468
-   * - fs_125_1v3
-     - 11.63
-     - 809
-     - 102.1
-     - -2.977
-   * - ss_m40_1v1_rc_high
-     - 22.71
-     - 122.5
-     - 6.717
-     - 0.8595
-   * - ss_m40_1v1_rc_low
-     - 23.75
-     - 133.9
-     - 7.326
-     - -0.694
-   * - ff_125_1v3_rc_low
-     - 11.29
-     - 855
-     - 108.7
-     - -3.248
-   * - ff_125_1v3_rc_high
-     - 9.925
-     - 741.2
-     - 91.81
-     - -5.167
+.. include:: amplifier_pair_corners.rst
 
 Every row is met at all 25 corners. The smallest margins are 17 % on A (9.92 at ff_125_1v3_rc_high), 11 % on gm (122 uS at sf_m40_1v1), 13 % on the current (108.7 uA at ff_125_1v3_rc_low) and 59 % on the shift (10.3 mV at ss_m40_1v3).
+
+The extraction is of capacitance only (``parasitics = "c"``), so the wires add no resistance. signoff runs no antenna rules, and the cell has not been checked for antennas by any other means.
 
 Corner crossings
 ----------------
 
-``study/amplifier/crossings.py`` runs the bench on the schematic at every crossing of the five process corners, -40 C and 125 C, 1.1 V and 1.3 V, with the resistors and capacitors both low and both high (40 runs, on commit a23d953). Every row was met at every crossing. The least gain was 9.63 at sf, 125 C, 1.3 V with high resistors, the least gm 119 uS at sf, -40 C, 1.1 V with high resistors, the largest current 112.2 uA at fs, 125 C, 1.3 V with low resistors, and the shift stayed between -6.8 mV and 10.9 mV.
+The amplifier bench was run on the schematic at tt and at every crossing of the five process corners, -40 C and 125 C, 1.1 V and 1.3 V, with the resistors and capacitors both low and both high (41 corners, ``study/amplifier/crossings.md``, commit 250a046). Every row was met at every crossing. The least gain was 9.63 at sf, 125 C, 1.3 V with high resistors, the least gm 119 uS at sf, -40 C, 1.1 V with high resistors, the largest current 112.2 uA at fs, 125 C, 1.3 V with low resistors, and the shift stayed between -6.8 mV and 10.9 mV.
 
 Gain prediction
 ---------------
 
-``tests/test_amplifier_gain.py`` runs the bench at tt on the schematic and compares its gain with the gain solved from the operating point of the same netlist (``benches/amplifier_op.sp``). The solution in ``wharf.prediction`` takes gm, gds and gmbs of all five devices of a half and solves the output and header nodes together. At tt the header is saturated, so the bare formula gm / (gm_load + gds) gives 15.3 where the bench measures 12.26. With the header node included, the prediction is 12.23, a ratio of 1.003 (commit a23d953), and the test fails outside 0.9 to 1.1.
+``tests/test_amplifier_gain.py`` takes the bench gain and the operating point of half a (``benches/amplifier_op.sp``) from one ``signoff sim`` run at tt on the schematic, and compares the gain with the one that ``wharf.prediction`` solves from the operating point. The solution takes gm, gds and gmbs of all five devices of a half and solves the output and header nodes together. At tt the header is saturated, so the bare formula gm / (gm_load + gds) gives 15.3 where the bench measures 12.26. With the header node included the prediction is 12.23, a ratio of 1.003 in the test's run on commit 866e5cf, and the test fails outside 0.9 to 1.1.
 
-Mismatch
---------
+Node capacitance
+----------------
 
-A 40-sample run of the amplifier bench at ss_m40_1v1 on the schematic (``signoff sim signoff/offset_comparator.toml amplifier --schematic --corner ss_m40_1v1 --samples 40``, outside sign-off, read by ``study/amplifier/halves_mismatch.py``) on commit a23d953 gave a gain difference between the two halves of 8.0 % sigma at a mean A of 23.4. At vid = 20 mV the common-mode term delta A vid / 2 is then 19 mV at one sigma, against its budget of 10 mV in the whole block. This is listed in ``signoff/pending`` and in the design review table. All four rows held in every sample at that corner.
+The bench ``benches/node_cap.sp`` drives each node with an AC current at 1 GHz, with both halves at their trip points, and takes the capacitance from the imaginary part of the node's admittance. ``tests/test_node_cap.py`` runs it at tt on the schematic and on the extracted netlist and holds the two within 25 %. On commit 866e5cf they are far apart, so the test is a listed miss.
 
-Sizing
-------
+.. list-table::
+   :header-rows: 1
 
-The sizes were found with ``study/amplifier/sweep.py``, which writes the netlist of a size variant and runs the bench at all 25 corners, and ``study/amplifier/search.py``, a random search around a chosen region. These attempts came before the committed sizes, each run on the schematic at the 25 corners with ``sweep.py`` unless another run is named:
+   * - node
+     - schematic (fF)
+     - extracted (fF)
+     - extracted, shorted dummies without junctions (fF)
+   * - out_a
+     - 62.8
+     - 134.1
+     - 109.6
+   * - out_b
+     - 62.8
+     - 133.4
+     - 108.6
+   * - hdr_a
+     - 93.6
+     - 169.8
+     - 136.7
+   * - hdr_b
+     - 88.7
+     - 122.7
+     - 123.0
 
-1. The plan's check sizes (amplifier 12/24 um at L = 0.35 um, load 0.42/0.84 um at L = 0.35 um, header 20/1 um, 50 um resistor) gave A from 5.0 to 10.9, which misses the gain row at 22 corners. At L = 0.35 um the amplifier's own gds sets most of the output conductance, so the gain falls wherever the intrinsic gain falls.
-2. Longer loads (L = 0.5 um to 0.8 um) raised the least A to 8.3 but moved the shift to -70 mV at the cold corners, where A rose to 16. A load PMOS on the header node instead of vdd gave A above 11 but shifts of -84 mV to -200 mV at every corner, because the saturated header then feeds the output from a fixed current.
-3. An amplifier at L = 0.7 um with loads at L = 1.0 um narrowed the gain spread, and a load P/N ratio of 2.5 centred the shift. With 56/80 um and a 54 um resistor every row was met, but the sign-off run of ``.ci/run`` on commit 2926441 left only 5.7 % margin on the current (117.9 uA on the extracted layout).
-4. A search of 160 variants around that point (seed 2) gave the committed sizes, rounded, with at least 11 % margin on every row in the sign-off run above.
+Two things make up the difference. Magic gives each shorted dummy the whole diffusion of its net once more, so out_a (with the two load dummies) and hdr_a (with both PMOS end dummies) carry their junctions twice. The last column is a one-off run of the same bench on a copy of the extracted netlist of commit 394bb1f (the same layout) in which the shorted dummies have no source or drain area, and it removes 25 fF from out_a and 33 fF from hdr_a. The rest, about 45 fF on out_a and 35 fF to 43 fF on the header nodes, is wiring (out_a carries 13.6 fF to vss, 10.7 fF to hdr_a and 7.6 fF to in_a), which no schematic holds. Before the netlists carried junctions, the schematic gave 46.0 fF on out_a and 71.2 fF on hdr_a (commit 250a046). The redrawn layout ties the dummies to a supply, which removes the first part.
 
-The gain still spreads from 9.9 to 24 over the corners, because the header removes the amplifier PMOS from the signal path only where it limits the current.
+Mismatch and seconds per run
+----------------------------
 
-Seconds per run
----------------
+Forty mismatch samples at ss_m40_1v1 on the schematic give a gain difference between the two halves of 8.06 % sigma at a mean A of 23.5 (``study/amplifier/sizing.rst``, commit 250a046). At vid = 20 mV the common-mode term delta A vid / 2 is then 19 mV at one sigma, against its budget of 10 mV in the whole block. This is listed in ``signoff/pending`` and in the design review table. A whole ``signoff sim`` call of the bench at tt on the extracted netlist takes 6.4 s, extraction included (same record).
 
-``study/amplifier/bench_seconds.py`` ran the bench five times at tt on the extracted netlist from ``signoff extract`` (commit a23d953), one ngspice thread each, with other work running on the machine. The median was 4.2 s and the largest 4.3 s a run, model loading included. In the CI run above, on two cores, the spec check, which runs the bench at the 25 corners, took 54 s of the sign-off run's wall time.
+The sizing attempts that led to these sizes are recorded in ``study/amplifier/sizing.rst``.

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work, and its findings are kept in "Design review of the offset comparator plan". The table below names each finding by its number there, with the failing case, its severity, the fix taken and the test or sign-off run that covers it. A finding is closed only when that test or run exists and passes.
+The plan was reviewed before any design work, and the first block after it landed. The findings of both are kept in "Design review of the offset comparator plan", R1 to R8 for the plan and R9 to R13 in its section "Review of the first block". The table below names each finding by its number there, with the failing case, its severity, the fix taken and the test or sign-off run that covers it. A finding is closed only when that test or run exists and passes.
 
 .. list-table::
    :header-rows: 1
@@ -59,8 +59,38 @@ The plan was reviewed before any design work, and its findings are kept in "Desi
      - The CI budget undercounted the Monte Carlo and fault runs.
      - medium
      - Each sign-off run within 8 s, and the seconds per bench run reported.
-     - the stage wall times that ``.ci/run`` prints, and the seconds per run in ``doc/amplifier_pair.rst``
+     - the stage wall times that ``.ci/run`` prints, and the seconds per bench run in ``study/amplifier/sizing.rst`` (``make characterise``)
      - covered for amplifier_pair
+   * - R9
+     - C1 of 250 fF loses most of the gain in the input divider, because the amplifier's input capacitance is 550 fF to 720 fF with its Miller part, so 2A at the decision instant was 6.1 to 11.3.
+     - high
+     - C1 of about 1 pF, the budget written as 2 A C1 / (C1 + Cin) of at least 14, and Cin predicted by the sizing tool with its Miller part.
+     - spec gain at every corner, and the tool's input-capacitance comparison with ngspice
+     - open, capacitor arrays and sizing engine not built
+   * - R10
+     - The gain spreads by 2.4 over the corners, so C1 cannot satisfy both the gain at ff, 125 C, 1.3 V and the memory error at sf, -40 C, 1.1 V with margin.
+     - high
+     - The sizing tool flattens A over the corners and chooses L, the load, the header, C1 and C2 together. The memory error is measured by the transient bench, not inferred from a time constant.
+     - the transient bench's memory case and spec gain at every corner
+     - open, sizing engine and transient bench not built
+   * - R11
+     - The halves' single-finger loads are unmatched. The gain difference is 8.06 % sigma at ss, -40 C, 1.1 V over 40 samples (``study/amplifier/sizing.rst``), so delta A vid / 2 at 20 mV is about 19 mV at one sigma against a 10 mV budget.
+     - high
+     - Loads sized for matching and placed next to the axis, and a lower cold-corner gain. The mismatch bench will print the gain and the signed vocm shift at vid = +20 mV and -20 mV, held at 3 sigma.
+     - spec gain and spec common_mode over mismatch; until then ``gain_difference_pct`` of the amplifier bench over 40 samples (``make characterise``)
+     - open, listed under spec gain and common_mode
+   * - R12
+     - The two halves of the amplifier pair layout are not mirror images. Both PMOS end dummies sit on hdr_a, so at tt the extracted hdr_a carries 169.8 fF against 122.7 fF on hdr_b (``tests/test_node_cap.py``).
+     - high
+     - Each half drawn once on its own side of the axis and mirrored, dummies tied to a supply, shared nets on the axis, and the project's own layout check that XORs each layer against its mirror.
+     - ``wharf check-layout`` with its planted guard-ring and dummy-row faults
+     - open, the layout is redrawn next and ``wharf check-layout`` fails until it is built
+   * - R13
+     - The project ran and judged its own benches beside the sign-off (``wharf.benches`` and ``wharf.rows``), so two implementations of corner handling could disagree.
+     - medium
+     - Both removed. Every bench figure comes from ``signoff sim`` or ``signoff run``, and only the tool's own device sweeps remain its own.
+     - the removal, and the tests that read ``signoff sim`` output (``tests/test_amplifier_gain.py``, ``tests/test_hand_run.py``, ``tests/test_node_cap.py``)
+     - closed
 
 Second review
 -------------
@@ -78,7 +108,7 @@ A second reading of the plan found three more cases. Each was checked by the sho
      - covered by
      - state
    * - 1
-     - The reset switches need an edge about 35 ns after phi1 rises, and no buffer can anticipate phi1's fall at 45 ns. A delay derived from phi1's rise varies too much: a four-stage inverter chain gave 42 ns at tt and 91 ns at ss, -40 C, 1.1 V (``study/clock/delay_corners.py``), a ratio of 2.2 where 1.29 already closes the 10 ns gap.
+     - The reset switches need an edge about 35 ns after phi1 rises, and no buffer can anticipate phi1's fall at 45 ns. A delay derived from phi1's rise varies too much: a four-stage inverter chain gave 42 ns at tt and 91 ns at ss, -40 C, 1.1 V, a ratio of 2.2 where 1.29 already closes the 10 ns gap. sf, -40 C, 1.1 V is slower still at 95 ns (``study/clock/delay_chain.md``).
      - high
      - The early reset phase becomes the input port phi1e, high from 0 ns to 35 ns and supplied with phi1.
      - the transient bench and the later clock-generator tile, both driving phi1e

@@ -52,3 +52,13 @@ def test_garbled_value_names_the_line(tmp_path):
     assert message.startswith(f"{CASES / 'garbled_value.csv'}: line 7: ")
     assert "amplifier_current at ss_m40_1v1" in message
     assert "'7.00.12'" in message
+
+
+def test_both_halves_shown_once_each(tmp_path):
+    output = tmp_path / "table.rst"
+    corner_table.write_table(CASES / "halves.csv", output)
+    lines = output.read_text().split("\n")
+    corner = lines.index("   * - tt")
+    print(lines[corner:corner + 5])
+    assert lines[corner + 1] == "     - 12.26"
+    assert lines[corner + 4] == "     - 0.616, -0.702"

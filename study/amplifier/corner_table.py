@@ -15,7 +15,7 @@ class TableError(Exception):
 
 
 def read_values(path):
-    """The amplifier rows of a values.csv as {corner: {row: (value, unit)}}, in the order of the file."""
+    """The amplifier rows of a values.csv as {corner: {row: ([values], unit)}}, in the order of the file."""
     try:
         text = Path(path).read_text()
     except OSError as error:
@@ -54,9 +54,11 @@ def _parse(path, text):
             raise TableError(f"{path}: line {line}: row {row} names no corner")
         if not math.isfinite(number):
             raise TableError(f"{path}: line {line}: row {row} at {where} has the value {value!r}, not a number")
-        if row in table.get(where, {}):
-            raise TableError(f"{path}: line {line}: row {row} at {where} is given twice")
-        table.setdefault(where, {})[row] = (value, unit)
+        # Keep every value of a corner, because each half prints its own
+        values, known_unit = table.setdefault(where, {}).setdefault(row, ([], unit))
+        if known_unit != unit:
+            raise TableError(f"{path}: line {line}: row {row} at {where} is in {unit}, and in {known_unit} on an earlier line")
+        values.append(number)
         netlists.add(netlist)
     if not table:
         raise TableError(f"{path}: holds none of the rows {', '.join(COLUMNS)}")
@@ -85,8 +87,18 @@ def rst_table(source, table, netlists, units):
     lines += [f"     - {name} ({units[row]})" if units[row] else f"     - {name}" for row, name in COLUMNS.items()]
     for where, rows in table.items():
         lines.append(f"   * - {where}")
-        lines += [f"     - {float(rows[row][0]):.4g}" for row in COLUMNS]
+        lines += [f"     - {_values(rows[row][0])}" for row in COLUMNS]
     return "\n".join(lines) + "\n"
+
+
+def _values(numbers):
+    """The values of one cell to four digits, each shown once."""
+    shown = []
+    for number in numbers:
+        text = f"{number:.4g}"
+        if text not in shown:
+            shown.append(text)
+    return ", ".join(shown)
 
 
 def write_table(values_csv, output_rst):

@@ -4,6 +4,8 @@ wharf-null is an offset-cancelled comparator front end for SKY130 at 1.2 V, with
 
 The specification is `signoff/offset_comparator.limits.toml`, a copy of the locked limits. The block is built one cell at a time, and every part that is not built yet stands in `signoff/pending` with its reason.
 
+Today `wharf` reads the sizes, writes the schematic netlist and draws the layout of the amplifier pair, and predicts the amplifier's gain A at tt from its operating point. The sizing engine, which solves the amplifier at its trip point from device tables and searches the sizes under every row, is the next step.
+
 ## Setting up and running
 
 You need the tools listed below on the machine, and Python 3.11 or newer. From the project's root, two commands set everything up:
@@ -13,27 +15,41 @@ make          # virtual environment, netlists and layouts from source, then sign
 make test     # the tests
 ```
 
-`make` writes the netlists to `build/cells/`, the layouts to `build/gds/` and then runs `signoff run signoff/offset_comparator.toml`. Only a last line of `SIGNOFF PASS` means that the block is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, and the block is not signed off.
+`make` writes the netlists to `build/cells/`, the layouts to `build/gds/` and then runs `signoff run signoff/offset_comparator.toml`. Only a last line of `SIGNOFF PASS` means that the block is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, and the block is not signed off. `make test` builds the netlists and layouts first, because some tests simulate the extracted layout.
 
-`.ci/run` is the continuous-integration job. It checks the tools, installs the package into `.venv`, runs `make test`, builds every netlist and layout, runs `signoff run` whole, prints `signoff/pending` and prints the wall time of every stage. It works with an empty HOME.
+Every `signoff run` and `signoff sim` that the project starts runs at most 4 ngspice processes at once, and no more than the machine has cores (`make JOBS=N` sets another count). `make characterise` runs the studies that sign-off leaves out (the corner crossings, 40 mismatch samples of the halves' gain difference, the clock delay chain and the seconds per bench run), which take several minutes.
+
+`.ci/run` is the continuous-integration job. It checks the tools, installs the package into `.venv`, builds every netlist and layout, runs `make test`, runs `signoff run` whole, prints `signoff/pending` and prints the wall time of every stage. It works with an empty HOME.
 
 | tool | used for |
 |---|---|
-| `signoff` | the project's sign-off: DRC in KLayout and Magic, LVS with netgen, extraction and the benches on the extracted netlists |
-| ngspice | the benches and the sizing study |
+| `signoff` | the project's sign-off: DRC in KLayout and Magic, LVS with netgen, extraction and the benches on the extracted netlists; `signoff sim` gives every bench figure that the tests and studies use |
+| ngspice | the benches, run by `signoff` or by hand |
 | Magic, netgen, KLayout | called by `signoff` |
 | SKY130 PDK (sky130A under `$PDK_ROOT`) | models, layer map and rule decks |
 
 The Python packages are numpy, jinja2 and klayout, with pytest for the tests, all installed from PyPI by `make venv`. scipy and sympy, which the sizing engine will use, are added when it lands. Every package named in the requirements is served by PyPI, so none stands in for another. No apt packages are needed beyond the tools above.
 
+## The wharf command
+
+| command | does |
+|---|---|
+| `wharf netlist SIZES FOLDER [--cell NAME]` | writes the schematic netlist of every registered cell, or of the named ones |
+| `wharf layout SIZES FOLDER [--cell NAME] [--kit KIT]` | draws the GDS of every registered cell, or of the named ones |
+| `wharf check-layout FOLDER` | the project's own layout check (guard rings, dummy rows, mirror symmetry); not built yet, so it always fails |
+
+`python -m wharf` runs the same command from the virtual environment.
+
 ## Cells
 
 | cell | state | schematic | layout |
 |---|---|---|---|
-| amplifier_pair | built; drc, lvs and pex clean and its four budget rows met at all 25 corners in the sign-off run of `doc/amplifier_pair.rst` | `cells/amplifier_pair.spice` | `wharf.layout.amplifier_pair` |
+| amplifier_pair | built; drc, lvs and pex clean and its four budget rows met at all 25 corners in the sign-off run of `doc/amplifier_pair.rst` | `cells/amplifier_pair.spice` | `wharf.cells.amplifier_pair` |
 | offset_comparator | not built | | |
 
-Every netlist and layout is generated from `targets/comparator_1v2.sizes.toml`. The committed netlists in `cells/` are generated files, and `signoff run` fails when they differ from a fresh build. See `doc/amplifier_pair.rst` for the amplifier pair's design and figures.
+Each cell has one module under `wharf/cells/`, which holds its device table, size slots, netlist template, floorplan and layout steps. `wharf/cells/register.txt` lists the cells, and the command line, the Makefile and the tests read it. To add a cell, you write its module, add its name to the register and give it a `[[cell]]` entry in the sign-off configuration. Shared device primitives, the placer and the routing are in `wharf/layout/`.
+
+Every netlist and layout is generated from `targets/comparator_1v2.sizes.toml`. The committed netlists in `cells/` are generated files, and `signoff run` fails when they differ from a fresh build. The netlist writer gives every MOS its source and drain area and perimeter from the stripes that the floorplan draws, the dummies' diffusion included, so schematic simulations carry the junction capacitance of the layout but not its wiring. See `doc/amplifier_pair.rst` for the amplifier pair's design and figures.
 
 ## Ports and timing
 
@@ -50,7 +66,7 @@ The block's interface, as planned for the whole comparator:
 | outp, outm | output | decision, held for a full period |
 | vdd, vss | supply | 1.2 V nominal, 1.1 V to 1.3 V |
 
-The early reset phase is an input because the reset switches must open about 10 ns before phi1 falls, and no buffer inside the block can anticipate that edge. A four-stage inverter chain that takes 42 ns at tt takes 91 ns at ss, -40 C, 1.1 V (`study/clock/delay_corners.py`).
+The early reset phase is an input because the reset switches must open about 10 ns before phi1 falls, and no buffer inside the block can anticipate that edge. A four-stage inverter chain that takes 42 ns at tt takes 91 ns at ss, -40 C, 1.1 V and 95 ns at sf, -40 C, 1.1 V (`study/clock/delay_chain.md`).
 
 The decision depends on the input in both phases, because C1 samples the opposite input in phi1 and its own in phi2. The differential output is A times the sum of vid at the end of phi1 and vid at the decision. inp and inm, including their common mode, must therefore be settled by 10 ns and held until 100 ns of each period. The transient bench changes them only at the edges of that window.
 
@@ -58,13 +74,15 @@ The decision depends on the input in both phases, because C1 samples the opposit
 
 | path | contents |
 |---|---|
-| `wharf/` | the Python package: sizes reader, netlist writer, bench runner, gain prediction, layout primitives and generators |
+| `wharf/` | the Python package: sizes reader, cell register and cell modules, netlist writer, gain prediction, layout primitives, placer and routing |
 | `targets/` | the chosen sizes |
 | `cells/` | generated schematic netlists |
-| `benches/` | ngspice decks; `amplifier.sp` is a sign-off bench and runs by hand too |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `study/` | the sizing study and its scripts |
-| `doc/` | the design review table and the cell reports |
+| `benches/` | ngspice decks; `amplifier.sp` is a sign-off bench, and `amplifier_op.sp` and `node_cap.sp` are characterisation benches for `signoff sim` |
+| `signoff/` | the sign-off configuration, the amplifier pair's entries, the locked limits and the pending list |
+| `study/` | the studies, their configurations for `signoff sim` and their records |
+| `doc/` | the design review table, the cell reports and the figures of the runs that they cite |
 | `tests/` | the tests, with the project's own inputs in `tests/cases/` |
 
-To run the amplifier bench by hand at tt, go to `benches/` and run `ngspice -b amplifier.sp`.
+`benches/` holds a `.spiceinit` with the kit's ngspice init, so a deck run by hand gives the sign-off figures. To run the amplifier bench by hand at tt, go to `benches/` and run `ngspice -b amplifier.sp`.
+
+signoff's run record (`signoff run --record` and `runs/signoff.csv`) serves digital blocks only, so it keeps nothing for this analog block. In its place, the `spec/values.csv` of every sign-off run that a document cites is committed under `doc/runs/`, named by its commit.
