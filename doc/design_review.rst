@@ -114,7 +114,7 @@ A second reading of the plan found three more cases. Each was checked by the sho
      - the transient bench and the later clock-generator tile, both driving phi1e
      - not built, listed under spec decision and common_mode
    * - 2
-     - The gain and common-mode rows are run without mismatch, although the small load devices set both. A 40-sample run of the amplifier bench at ss_m40_1v1 on the present sizes gave a gain difference between the halves of 8.0 % sigma at A = 23.4 (``doc/amplifier_pair.rst``), so the term delta A vid / 2 at vid = 20 mV is 19 mV at one sigma against its 10 mV budget.
+     - The gain and common-mode rows are run without mismatch, although the small load devices set both. A 40-sample run of the amplifier bench at ss_m40_1v1 on the present sizes gave a gain difference between the halves of 8.0 % sigma at A = 23.4 (commit a23d953), and 8.06 % in its repeat through ``signoff sim`` (``study/amplifier/sizing.rst``, commit 250a046), so the term delta A vid / 2 at vid = 20 mV is 19 mV at one sigma against its 10 mV budget.
      - high
      - The mismatch bench will also print the gain and the signed vocm shift at vid = +20 mV and -20 mV, held at 3 sigma to the specification's limits. The loads must then be sized for matching, and the cold-corner gain brought down.
      - the mismatch bench, spec gain and spec common_mode

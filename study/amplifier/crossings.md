@@ -13,7 +13,7 @@ Every row was met at all 41 corners. The table is the `spec/table.md` of the run
 
 ## Run
 
-The run was made on commit 250a046, on two cores, in 30 s of wall time. The working tree held uncommitted changes by other work in progress, but none to `benches/`, `cells/` or `signoff/`, and every run's `cells.spice` holds the devices of the committed `cells/amplifier_pair.spice`.
+The run was made on commit 250a046, with two ngspice runs at once, in 30 s of wall time. The working tree held uncommitted changes by other work in progress, but none to `benches/`, `cells/` or `signoff/`, and every run's `cells.spice` holds the devices of the committed `cells/amplifier_pair.spice`.
 
 ```
 signoff sim study/amplifier/crossings.toml amplifier --schematic -j 2 --out build/study/crossings
