@@ -10,7 +10,7 @@ SOURCES := $(wildcard wharf/*.py wharf/cells/*.py wharf/layout/*.py) wharf/cells
 # Run at most 4 ngspice processes at once, and no more than there are cores
 JOBS ?= $(shell cores=$$(nproc); [ $$cores -gt 4 ] && cores=4; echo $$cores)
 
-.PHONY: all venv netlists layouts signoff test characterise clean
+.PHONY: all venv netlists layouts check-layout signoff test characterise clean
 
 all: signoff
 
@@ -34,6 +34,12 @@ layouts: $(CELLS:%=build/gds/%.gds)
 
 build/gds/%.gds: $(SIZES) $(SOURCES) | venv
 	$(PYTHON) -m wharf layout $(SIZES) build/gds --cell $*
+
+# Check every drawn cell for mirror symmetry, guard rings and end dummies
+check-layout: layouts
+	@status=0; for cell in $(CELLS); do \
+		$(PYTHON) -m wharf check-layout build/gds/$$cell.gds $$cell || status=1; \
+	done; exit $$status
 
 signoff: netlists layouts
 	signoff run $(CONFIG) -j $(JOBS)

@@ -34,6 +34,13 @@ let gmbs_lp = @m.xdut.xa_lp.msky130_fd_pr__pfet_01v8_lvt[gmbs]
 let gm_h = @m.xdut.xa_h.msky130_fd_pr__pfet_01v8_lvt[gm]
 let gds_h = @m.xdut.xa_h.msky130_fd_pr__pfet_01v8_lvt[gds]
 let gmbs_h = @m.xdut.xa_h.msky130_fd_pr__pfet_01v8_lvt[gmbs]
+
+* print the gate-to-drain transcapacitance and overlap of the amplifier devices, which set in-to-out coupling
+let cdg_n = @m.xdut.xa_n.msky130_fd_pr__nfet_01v8_lvt[cdg]
+let cgdo_n = @m.xdut.xa_n.msky130_fd_pr__nfet_01v8_lvt[cgdo]
+let cdg_p = @m.xdut.xa_p.msky130_fd_pr__pfet_01v8_lvt[cdg]
+let cgdo_p = @m.xdut.xa_p.msky130_fd_pr__pfet_01v8_lvt[cgdo]
+print cdg_n cgdo_n cdg_p cgdo_p
 print gm_n gds_n gmbs_n gm_p gds_p gmbs_p gm_ln gds_ln gmbs_ln gm_lp gds_lp gmbs_lp gm_h gds_h gmbs_h
 .endc
 .end

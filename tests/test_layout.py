@@ -1,5 +1,6 @@
 """Layout generator tests"""
 
+import fnmatch
 from pathlib import Path
 
 import klayout.db as db
@@ -8,7 +9,7 @@ import pytest
 from wharf import cli
 from wharf import sizes as sizes_module
 from wharf.cells import amplifier_pair
-from wharf.layout import tech
+from wharf.layout import LayoutError, tech
 
 ROOT = Path(__file__).resolve().parent.parent
 SIZES_FILES = {
@@ -92,7 +93,7 @@ def test_drawn_devices_match_sizes(case, layers, tmp_path):
         assert _um(body.height()) == pytest.approx(resistor.w, abs=1e-6)
 
 
-def test_ports_labelled_in_top_cell(layers, tmp_path):
+def test_ports_and_bias_nodes_labelled_in_top_cell(layers, tmp_path):
     path, _ = _write(sizes_module.load(SIZES_FILES["committed"]), tmp_path, layers)
     layout = db.Layout()
     layout.read(str(path))
@@ -103,7 +104,10 @@ def test_ports_labelled_in_top_cell(layers, tmp_path):
         layer, datatype = layers[name]
         texts |= {shape.text.string for shape in top.shapes(layout.layer(layer, datatype)).each() if shape.is_text()}
     print(f"labels: {sorted(texts)}")
-    assert texts == set(amplifier_pair.PORTS)
+    assert set(amplifier_pair.PORTS) <= texts
+    others = texts - set(amplifier_pair.PORTS)
+    assert others == {"bias", "r1"}
+    assert all(any(fnmatch.fnmatch(text, pattern) for pattern in amplifier_pair.SHARED_NETS) for text in others)
 
 
 def test_missing_technology_file(tmp_path):
@@ -133,3 +137,12 @@ def test_command_prints_what_it_writes(tmp_path, capsys):
     print(printed, end="")
     assert str(tmp_path / "amplifier_pair.gds") in printed
     assert (tmp_path / "amplifier_pair.gds").is_file()
+
+
+def test_axis_device_off_grid_fails(layers):
+    # The bias PMOS sits on the axis, so an island an odd number of grid steps wide can't be mirror symmetric
+    chosen = sizes_module.load(ROOT / "tests" / "cases" / "sizes" / "bias_odd_length.toml")
+    with pytest.raises(LayoutError) as caught:
+        amplifier_pair.layout(chosen, layers)
+    print(f"error: {caught.value}")
+    assert "xbias_p" in str(caught.value) and "can't be centred on the axis" in str(caught.value)

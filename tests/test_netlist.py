@@ -58,30 +58,33 @@ def _mos(fingers, width=1.0, length=0.5):
 
 
 def test_single_device_junctions_by_hand():
-    # Five stripes of 0.29 um on 1 um fingers: the two dummy stripes go to the source beside them
+    # Two fingers on 1 um between shorted dummies: the inner stripes are the device's, the outer ones the supply's
     device = _device("x1")
-    found = placer.junctions(placer.single(device, _mos(2)), {"x1": device})["x1"]
+    found = placer.junctions(placer.single(device, _mos(2), "s"), {"x1": device})["x1"]
     print(found)
-    assert math.isclose(found.source_area, 4 * STRIPE)
+    assert math.isclose(found.source_area, 2 * STRIPE)
     assert math.isclose(found.drain_area, STRIPE)
-    assert math.isclose(found.source_perimeter, 4 * 2 * (STRIPE + 1))
+    assert math.isclose(found.source_perimeter, 2 * 2 * (STRIPE + 1))
     assert math.isclose(found.drain_perimeter, 2 * (STRIPE + 1))
 
 
-def test_interdigitated_pair_shares_its_middle_source():
-    pair = (_device("xa", drain="da"), _device("xb", drain="db"))
-    found = placer.junctions(placer.interdigitated(pair, _mos(2)), {device.name: device for device in pair})
+def test_dummy_beside_a_node_is_a_schematic_device():
+    # One finger: the dummy beside the drain shares it and sits on vss; the one beside the source is shorted
+    device = placer.Device("x1", "slot", "d", "g", "vss", "vss")
+    group = placer.single(device, _mos(1), "vss")
+    dummies = placer.dummies(group, {"x1": device})
+    print(dummies)
+    assert dummies == [placer.Device("x1_d1", "slot", "d", "vss", "vss", "vss", dummy=True)]
+    found = placer.junctions(group, {"x1": device, "x1_d1": dummies[0]})
     print(found)
-
-    # Each device has an end stripe, its dummy's stripe and half of the shared middle source
-    for name in ("xa", "xb"):
-        assert math.isclose(found[name].source_area, 2.5 * STRIPE)
-        assert math.isclose(found[name].drain_area, STRIPE)
-        assert math.isclose(found[name].source_perimeter, 2.5 * 2 * (STRIPE + 1))
+    assert math.isclose(found["x1"].source_area, STRIPE)
+    assert math.isclose(found["x1"].drain_area, STRIPE / 2)
+    assert math.isclose(found["x1_d1"].drain_area, STRIPE / 2)
+    assert math.isclose(found["x1_d1"].source_area, STRIPE)
 
 
 def test_stripe_on_a_foreign_net_fails():
-    group = placer.single(_device("x1"), _mos(2))
+    group = placer.single(_device("x1"), _mos(2), "s")
     with pytest.raises(ValueError, match="x1: stripe on s is neither its drain nor its source"):
         placer.junctions(group, {"x1": _device("x1", source="vss")})
 
@@ -90,15 +93,27 @@ def test_every_mos_has_its_junctions(tmp_path):
     text = netlist.write_cells(SIZES, tmp_path)[0].read_text()
     lines = [line for line in text.splitlines() if line.startswith("x") and "fet" in line]
     print(f"{len(lines)} MOS lines")
-    assert len(lines) == 11
+    assert len(lines) == 20
     for line in lines:
         assert all(f" {word}=" in line for word in ("as", "ad", "ps", "pd")), line
 
 
+def test_dummies_sit_on_supplies():
+    table = amplifier_pair.schematic_devices(sizes.load(SIZES))
+    dummies = [device for device in table.values() if device.dummy]
+    print("dummies in the schematic:", [device.name for device in dummies])
+    assert len(dummies) == 9
+    for device in dummies:
+        assert device.gate == device.source == device.bulk in amplifier_pair.SUPPLIES.values(), device
+
+
 def test_halves_mirror_their_own_devices():
     found = amplifier_pair.junctions(sizes.load(SIZES))
-    for name in ("ln", "lp", "h"):
-        assert found[f"xa_{name}"] == found[f"xb_{name}"]
+    names = [name for name in found if name.startswith("xa_")]
+    print("half a:", names)
+    assert len(names) == 9
+    for name in names:
+        assert found[name] == found[name.replace("xa_", "xb_")]
 
 
 def test_device_without_diffusion_fails():
@@ -114,9 +129,3 @@ def test_netlist_command(tmp_path, capsys, monkeypatch):
     print(printed, end="")
     assert (tmp_path / "amplifier_pair.spice").read_text() == (ROOT / "cells/amplifier_pair.spice").read_text()
 
-
-def test_layout_check_is_not_built(tmp_path, capsys):
-    assert cli.main(["check-layout", str(tmp_path)]) == 1
-    printed = capsys.readouterr().err
-    print(printed, end="")
-    assert "not built" in printed

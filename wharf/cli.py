@@ -5,7 +5,7 @@ import sys
 from pathlib import Path
 
 from wharf import cells, netlist, sizes
-from wharf.layout import tech
+from wharf.layout import LayoutError, check, tech
 
 
 def _netlist(arguments):
@@ -27,7 +27,10 @@ def _layout(arguments):
 
 
 def _check_layout(arguments):
-    raise cells.CellError("the layout check is not built yet, so no layout can pass it")
+    result = check.check(arguments.gds, arguments.cell, arguments.kit)
+    for line in result.lines():
+        print(line)
+    return 1 if result.findings else 0
 
 
 def main(argv=None):
@@ -47,17 +50,20 @@ def main(argv=None):
     draw.add_argument("--kit", default=tech.DEFAULT_KIT, help="kit under $PDK_ROOT whose layers to use")
     draw.set_defaults(action=_layout)
 
-    check = commands.add_parser("check-layout", help="check drawn layouts for guard rings, dummies and mirror symmetry")
-    check.add_argument("folder", help="folder of the GDS, such as build/gds")
-    check.set_defaults(action=_check_layout)
+    inspect = commands.add_parser("check-layout", help="check a drawn cell for mirror symmetry, guard rings and dummies")
+    inspect.add_argument("gds", help="GDS file, such as build/gds/amplifier_pair.gds")
+    inspect.add_argument("cell", help="a registered cell in that file")
+    inspect.add_argument("--kit", default=tech.DEFAULT_KIT, help="kit under $PDK_ROOT whose layers to use")
+    inspect.set_defaults(action=_check_layout)
 
     arguments = parser.parse_args(argv)
     try:
-        arguments.action(arguments)
-    except (sizes.SizesError, tech.TechError, cells.CellError, netlist.NetlistError) as error:
+        status = arguments.action(arguments)
+    except (sizes.SizesError, tech.TechError, cells.CellError, netlist.NetlistError, LayoutError,
+            check.CheckError) as error:
         print(f"wharf {arguments.command}: {error}", file=sys.stderr)
         return 1
-    return 0
+    return status or 0
 
 
 if __name__ == "__main__":

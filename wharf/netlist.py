@@ -22,8 +22,9 @@ def mos_line(device, mos_sizes, junctions):
     if device.name not in junctions:
         raise NetlistError(f"{device.name}: the floorplan draws no diffusion for it")
     junction = junctions[device.name]
+    width, fingers = (round(mos.finger_width, 6), 1) if device.dummy else (mos.w, mos.fingers)
     return (f"{device.name} {device.drain} {device.gate} {device.source} {device.bulk} {mos.model} "
-            f"w={mos.w:g} l={mos.l:g} nf={mos.fingers} "
+            f"w={width:g} l={mos.l:g} nf={fingers} "
             f"as={_number(junction.source_area)} ad={_number(junction.drain_area)} "
             f"ps={_number(junction.source_perimeter)} pd={_number(junction.drain_perimeter)}")
 

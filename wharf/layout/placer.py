@@ -10,13 +10,14 @@ ISLAND_BREAK = nm(tech.DIFFTAP_3)
 
 @dataclasses.dataclass(frozen=True)
 class Device:
-    """One MOS of a cell's schematic, with its size slot and nets."""
+    """One MOS of a cell's schematic, with its size slot and nets; a dummy is one finger of its slot."""
     name: str
     slot: str
     drain: str
     gate: str
     source: str
     bulk: str
+    dummy: bool = False
 
 
 @dataclasses.dataclass(frozen=True)
@@ -30,20 +31,33 @@ class Junction:
 
 @dataclasses.dataclass
 class IslandPlan:
+    """Stripes and fingers of one island; each end dummy's gate and outer stripe lie on dummy_net."""
     strips: list
     gates: list
     devices: list
-    dummy_left: bool = False
-    dummy_right: bool = False
+    dummy_net: str
+    dummy_left: bool = True
+    dummy_right: bool = True
+    dummy_names: list = dataclasses.field(default_factory=lambda: [None, None])
 
     @property
     def fingers(self):
         return len(self.gates) + self.dummy_left + self.dummy_right
 
+    @property
+    def outer_strips(self):
+        """The stripes from end to end, the dummies' outer stripes included."""
+        return [self.dummy_net] * self.dummy_left + list(self.strips) + [self.dummy_net] * self.dummy_right
+
+    @property
+    def owners(self):
+        """The schematic device of each finger, None for a dummy that is not in the schematic."""
+        return self.dummy_names[:1] * self.dummy_left + list(self.devices) + self.dummy_names[1:] * self.dummy_right
+
 
 @dataclasses.dataclass
 class Group:
-    """Islands of one device, or of an interdigitated pair, side by side."""
+    """The islands of one device side by side."""
     mos: object
     islands: list
 
@@ -57,43 +71,29 @@ class Group:
         return nm(self.mos.finger_width)
 
 
-def single(device, mos):
-    """One device in one island: sources and drains alternate, a dummy at each end."""
+def single(device, mos, supply):
+    """One device in one island, sources and drains alternating, with a dummy at each end on supply."""
     strips = [device.source if k % 2 == 0 else device.drain for k in range(mos.fingers + 1)]
-    plan = IslandPlan(strips, [device.gate] * mos.fingers, [device.name] * mos.fingers, True, True)
-    return Group(mos, [plan])
+    return Group(mos, [IslandPlan(strips, [device.gate] * mos.fingers, [device.name] * mos.fingers, supply)])
 
 
-def _abba(units):
-    return ("abba" * units)[: 2 * units]
+def dummies(group, table):
+    """Name the end dummies that touch a net other than their supply, and return them as devices.
 
-
-def interdigitated(pair, mos):
-    """Two equal devices in units of two fingers sharing a drain, in ABBA order.
-
-    Units whose outer stripes differ in net get their own island; an odd finger count leaves a
-    single-finger unit, which is turned round when that lets it share a stripe.
+    A dummy with both stripes on its supply is shorted and left out of the schematic. One beside a
+    signal stripe is an off transistor from that stripe to the supply, so the schematic must hold it.
     """
-    devices = dict(zip("ab", pair))
-    units = {half: [2] * (mos.fingers // 2) + [1] * (mos.fingers % 2) for half in "ab"}
-    islands = []
-    for half in _abba(len(units["a"])):
-        count = units[half].pop(0)
-        device = devices[half]
-        strips = [device.source, device.drain, device.source] if count == 2 else [device.source, device.drain]
-        if islands and islands[-1].strips[-1] != strips[0] and strips[-1] == islands[-1].strips[-1]:
-            strips.reverse()
-        unit_gates = [device.gate] * count
-        names = [device.name] * count
-        if islands and islands[-1].strips[-1] == strips[0]:
-            islands[-1].strips.extend(strips[1:])
-            islands[-1].gates.extend(unit_gates)
-            islands[-1].devices.extend(names)
-        else:
-            islands.append(IslandPlan(strips, unit_gates, names))
-    islands[0].dummy_left = True
-    islands[-1].dummy_right = True
-    return Group(mos, islands)
+    found = []
+    for plan in group.islands:
+        for side, present, inner, neighbour in ((0, plan.dummy_left, plan.strips[0], plan.devices[0]),
+                                                 (1, plan.dummy_right, plan.strips[-1], plan.devices[-1])):
+            if not present or inner == plan.dummy_net:
+                continue
+            owner = table[neighbour]
+            name = f"{owner.name}_d{len([device for device in found if device.slot == owner.slot]) + 1}"
+            plan.dummy_names[side] = name
+            found.append(Device(name, owner.slot, inner, plan.dummy_net, plan.dummy_net, owner.bulk, dummy=True))
+    return found
 
 
 def draw_group(canvas, group, x, y, flip):
@@ -101,7 +101,7 @@ def draw_group(canvas, group, x, y, flip):
     drawn = []
     for plan in group.islands:
         island = primitives.mos_island(canvas, group.finger_width, nm(group.mos.l), plan.strips, plan.gates,
-                                       plan.dummy_left, plan.dummy_right, x, y, flip)
+                                       plan.dummy_left, plan.dummy_right, x, y, flip, plan.dummy_net)
         real = iter(plan.devices)
         for channel in island.channels:
             if not channel.dummy:
@@ -114,24 +114,20 @@ def draw_group(canvas, group, x, y, flip):
 def junctions(group, devices):
     """{device name: Junction} of a group, from the stripes that its islands draw.
 
-    A stripe is shared equally by the real fingers beside it. Dummies are not in the schematic, so
-    their diffusion, which lies on the net of the island's end stripe, goes to the nearest real finger.
+    A stripe is shared equally by the schematic fingers beside it. A stripe beside none lies between a
+    shorted dummy and the island's edge, on the supply, and is left out.
     """
     width = group.finger_width * primitives.DBU
     totals = {}
     for plan in group.islands:
-        owners = [None] * plan.dummy_left + list(plan.devices) + [None] * plan.dummy_right
-        strips = plan.strips[:1] * plan.dummy_left + list(plan.strips) + plan.strips[-1:] * plan.dummy_right
-        real = [k for k, owner in enumerate(owners) if owner is not None]
+        owners, strips = plan.owners, plan.outer_strips
         for index, net in enumerate(strips):
             end = index in (0, len(strips) - 1)
             stripe = (primitives.DIFF_END if end else primitives.SD_GAP) * primitives.DBU
             area, perimeter = stripe * width, 2 * (stripe + width)
 
-            # Share the stripe among its real neighbours, or give it to the nearest real finger
+            # Share the stripe among the schematic fingers beside it
             beside = [gate for gate in (index - 1, index) if 0 <= gate < len(owners) and owners[gate] is not None]
-            if not beside:
-                beside = [min(real, key=lambda gate: min(abs(gate - index), abs(gate + 1 - index)))]
             for gate in beside:
                 device = devices[owners[gate]]
                 if net == device.drain:

@@ -137,22 +137,22 @@ def island_width(fingers, length):
 
 
 def mos_island(canvas, finger_width, length, strips, gates, dummy_left=False, dummy_right=False,
-               x=0, y=0, flip=False):
+               x=0, y=0, flip=False, dummy_net=None):
     """Draw one diffusion island of fingers, without implants; sizes in nm.
 
     strips are the nets of the source and drain stripes, gates those of the fingers between them. A
-    dummy takes the net of the end stripe and gets a new outer stripe, tied to its gate in li1. x is the
-    left diffusion edge, y the diffusion edge on the gate side; gates face +y, or -y with flip.
+    dummy gets a new outer stripe on dummy_net (the end stripe's net if None), tied to its gate in li1.
+    x is the left diffusion edge, y the diffusion edge on the gate side; gates face +y, or -y with flip.
     """
     if len(strips) != len(gates) + 1:
         raise ValueError(f"{len(gates)} gates need {len(gates) + 1} stripes, not {len(strips)}")
     strips = list(strips)
     gates = [(net, False) for net in gates]
     if dummy_left:
-        strips.insert(0, strips[0])
+        strips.insert(0, dummy_net or strips[0])
         gates.insert(0, (strips[0], True))
     if dummy_right:
-        strips.append(strips[-1])
+        strips.append(dummy_net or strips[-1])
         gates.append((strips[-1], True))
 
     trans = db.Trans(0, bool(flip), x, y)

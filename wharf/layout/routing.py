@@ -1,4 +1,4 @@
-"""Tracks, trunks and the mirror"""
+"""Tracks and trunks"""
 
 import dataclasses
 
@@ -13,25 +13,12 @@ TRUNK_PITCH = nm(0.7)
 VIA_REACH = primitives.VIA // 2 + nm(tech.VIA_5A)
 
 
-def mirror_net(net):
-    """The net of the other half that a net maps to under the mirror."""
-    for this, other in (("_a", "_b"), ("_b", "_a")):
-        if net.endswith(this):
-            return net[: -len(this)] + other
-    return net
-
-
 @dataclasses.dataclass
 class Track:
-    """A horizontal met2 wire of a zone; a split track carries one net on each side of the axis."""
-    left: str
-    right: str
+    """A horizontal met2 wire of half a, drawn once and mirrored for half b."""
+    net: str
     y: int = 0
     xs: list = dataclasses.field(default_factory=list)
-
-    @property
-    def split(self):
-        return self.left != self.right
 
 
 class Zone:
@@ -42,19 +29,17 @@ class Zone:
         self.direction = direction
         self.tracks = []
 
-    def want(self, net, half):
-        split = half and mirror_net(net) != net
+    def want(self, net):
         for track in self.tracks:
-            if (track.split, track.left) == (split, net):
+            if track.net == net:
                 return track
-        track = Track(net, mirror_net(net) if split else net)
+        track = Track(net)
         self.tracks.append(track)
         return track
 
-    def find(self, net, half):
-        split = half and mirror_net(net) != net
+    def find(self, net):
         for track in self.tracks:
-            if track.split == split and track.left == net:
+            if track.net == net:
                 return track
         raise KeyError(f"zone {self.name} has no track for {net}")
 
@@ -67,16 +52,18 @@ class Zone:
         return TRACK // 2 + (len(self.tracks) - 1) * TRACK_PITCH
 
 
-def reach(canvas, terminal, track, is_half):
-    """Extend a terminal's met1 to a track and drop a via there."""
+def reach(canvas, terminal, track):
+    """Extend a terminal's met1 to a track and drop a via there.
+
+    A terminal right of the axis lands on the mirror image of half a's track, so the track is made to
+    reach the terminal's mirror position.
+    """
     box = terminal.box
     x = box.center().x
     canvas.rect("met1", box.left, min(box.bottom, track.y - VIA_REACH), box.right,
                 max(box.top, track.y + VIA_REACH))
     primitives.via1(canvas, x, track.y)
-    track.xs.append(x)
-    if is_half and not track.split:
-        track.xs.append(-x)
+    track.xs.append(-abs(x))
 
 
 def trunk(canvas, x, tracks):
@@ -84,17 +71,14 @@ def trunk(canvas, x, tracks):
     ys = [track.y for track in tracks]
     for track in tracks:
         primitives.via2(canvas, x, track.y)
-        if not track.split or x < 0:
-            track.xs.append(x)
+        track.xs.append(x)
     extent = primitives.VIA2 // 2 + nm(tech.VIA2_5)
     canvas.rect("met3", x - TRUNK // 2, min(ys) - extent, x + TRUNK // 2, max(ys) + extent)
 
 
-def draw_tracks(main, half, tracks):
-    """Draw the met2 of every track that something lands on: whole ones in main, split ones in half."""
+def draw_tracks(canvas, tracks):
+    """Draw the met2 of every track that something lands on."""
     for track in tracks:
-        if not track.xs:
-            continue
-        canvas = half if track.split else main
-        canvas.rect("met2", min(track.xs) - TRACK_END, track.y - TRACK // 2, max(track.xs) + TRACK_END,
-                    track.y + TRACK // 2)
+        if track.xs:
+            canvas.rect("met2", min(track.xs) - TRACK_END, track.y - TRACK // 2, max(track.xs) + TRACK_END,
+                        track.y + TRACK // 2)

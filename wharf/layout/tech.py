@@ -28,6 +28,7 @@ LAYER_ENTRIES = {
     "met2.pin": "met2.pin",
     "via2": "via2.drawing",
     "met3": "met3.drawing",
+    "met3.label": "met3.label",
     "npc": "npc.drawing",
     "nsdm": "nsdm.drawing",
     "psdm": "psdm.drawing",
@@ -61,6 +62,7 @@ M1_5 = 0.06          # met1 around mcon, one direction
 VIA_1A = 0.15        # via size
 VIA_4A = 0.055       # met1 around via
 VIA_5A = 0.085       # met1 around via, one direction
+M2_2 = 0.14         # met2 spacing
 M2_4 = 0.055         # met2 around via
 M2_5 = 0.085         # met2 around via, one direction
 VIA2_1A = 0.2        # via2 size

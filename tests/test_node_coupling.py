@@ -1,0 +1,44 @@
+"""Node capacitance and coupling of the two halves"""
+
+from simulate import simulate
+
+CONFIG = "signoff/offset_comparator.toml"
+OP_FIGURES = ["cdg_n", "cgdo_n", "cdg_p", "cgdo_p"]
+
+# Figures of half a with their mirror images in half b
+PAIRS = [(f"cap_{node}_a_ff", f"cap_{node}_b_ff") for node in ("in", "out", "hdr")]
+PAIRS += [(f"c_{name}_a_ff", f"c_{name}_b_ff")
+          for name in ("in_out", "in_hdr", "out_hdr", "out_vdd", "out_vss", "hdr_vdd", "in_vss")]
+PAIRS += [("c_in_a_out_b_ff", "c_out_a_in_b_ff")]
+
+# Least difference that counts, for couplings of almost nothing
+FLOOR_FF = 0.05
+
+
+def test_in_to_out_coupling_matches_device_capacitances(tmp_path):
+    found = simulate(CONFIG, ["node_coupling", "amplifier_op"], "tt", tmp_path / "sim",
+                     needed={"node_coupling": ["c_in_out_a_ff"], "amplifier_op": OP_FIGURES})
+    coupling = found["node_coupling"]["c_in_out_a_ff"]
+
+    # Add the gate-to-drain transcapacitance and overlap of both amplifier devices, the only path on the schematic
+    op = found["amplifier_op"]
+    devices = (op["cgdo_n"] + op["cgdo_p"] - op["cdg_n"] - op["cdg_p"]) * 1e15
+    ratio = coupling / devices
+    print(f"  in_a to out_a: bench {coupling:.2f} fF, devices {devices:.2f} fF, ratio {ratio:.4f}")
+    assert 0.95 <= ratio <= 1.05
+
+
+def test_extracted_halves_match(tmp_path):
+    needed = [name for pair in PAIRS for name in pair]
+    found = simulate(CONFIG, ["node_coupling"], "tt", tmp_path / "sim", needed={"node_coupling": needed},
+                     schematic=False)["node_coupling"]
+
+    # Print every pair before judging any
+    apart = []
+    for first, second in PAIRS:
+        a, b = found[first], found[second]
+        allowed = max(0.01 * max(abs(a), abs(b)), FLOOR_FF)
+        print(f"  {first} {a:.3f} fF, {second} {b:.3f} fF, difference {a - b:+.3f} fF (allowed {allowed:.3f})")
+        if abs(a - b) > allowed:
+            apart.append(f"{first} {a:.3f} against {second} {b:.3f}")
+    assert not apart, "halves differ after extraction: " + "; ".join(apart)
