@@ -82,9 +82,9 @@ The plan was reviewed before any design work, and the first block after it lande
    * - R12
      - The two halves of the amplifier pair layout are not mirror images. Both PMOS end dummies sit on hdr_a, so at tt the extracted hdr_a carries 169.8 fF against 122.7 fF on hdr_b (``tests/test_node_cap.py``).
      - high
-     - Each half drawn once on its own side of the axis and mirrored, dummies tied to a supply, shared nets on the axis, and the project's own layout check that XORs each layer against its mirror.
-     - ``wharf check-layout`` with its planted guard-ring and dummy-row faults
-     - open, the layout is redrawn next and ``wharf check-layout`` fails until it is built
+     - Each half drawn once on its own side of the axis and mirrored, every dummy's gate and outer stripe on a supply, the bias branch on the axis, and the project's own layout check (``wharf check-layout``), which XORs each layer against its mirror and tests the guard rings and end dummies.
+     - ``make check-layout`` in ``.ci/run``, the faults no_guard_ring and no_end_dummies in ``signoff run``, and ``tests/test_node_coupling.py``, which holds the extracted capacitances and couplings of the two halves within 1 % (they agree to 0.01 fF on commit a752ee1)
+     - closed
    * - R13
      - The project ran and judged its own benches beside the sign-off (``wharf.benches`` and ``wharf.rows``), so two implementations of corner handling could disagree.
      - medium

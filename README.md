@@ -19,7 +19,7 @@ make test     # the tests
 
 Every `signoff run` and `signoff sim` that the project starts runs at most 4 ngspice processes at once, and no more than the machine has cores (`make JOBS=N` sets another count). `make characterise` runs the studies that sign-off leaves out (the corner crossings, 40 mismatch samples of the halves' gain difference, the clock delay chain and the seconds per bench run), which take several minutes.
 
-`.ci/run` is the continuous-integration job. It checks the tools, installs the package into `.venv`, builds every netlist and layout, runs `make test`, runs `signoff run` whole, prints `signoff/pending` and prints the wall time of every stage. It works with an empty HOME.
+`make check-layout` runs the project's own layout check on every drawn cell. `.ci/run` is the continuous-integration job. It checks the tools, installs the package into `.venv`, builds every netlist and layout, runs the layout check, runs `make test`, runs `signoff run` whole, prints `signoff/pending` and prints the wall time of every stage. It works with an empty HOME.
 
 | tool | used for |
 |---|---|
@@ -36,7 +36,7 @@ The Python packages are numpy, jinja2 and klayout, with pytest for the tests, al
 |---|---|
 | `wharf netlist SIZES FOLDER [--cell NAME]` | writes the schematic netlist of every registered cell, or of the named ones |
 | `wharf layout SIZES FOLDER [--cell NAME] [--kit KIT]` | draws the GDS of every registered cell, or of the named ones |
-| `wharf check-layout FOLDER` | the project's own layout check (guard rings, dummy rows, mirror symmetry); not built yet, so it always fails |
+| `wharf check-layout GDS CELL [--kit KIT]` | checks one drawn cell for mirror symmetry about its axis, closed guard rings and a dummy on the supply at each end of every diffusion island, prints one line per finding and what it checked, and fails on any finding |
 
 `python -m wharf` runs the same command from the virtual environment.
 
@@ -44,12 +44,14 @@ The Python packages are numpy, jinja2 and klayout, with pytest for the tests, al
 
 | cell | state | schematic | layout |
 |---|---|---|---|
-| amplifier_pair | built; drc, lvs and pex clean and its four budget rows met at all 25 corners in the sign-off run of `doc/amplifier_pair.rst` | `cells/amplifier_pair.spice` | `wharf.cells.amplifier_pair` |
+| amplifier_pair | built; drc, lvs and pex clean, no finding of the layout check, and its four budget rows met at all 25 corners in the sign-off run of `doc/amplifier_pair.rst` | `cells/amplifier_pair.spice` | `wharf.cells.amplifier_pair` |
 | offset_comparator | not built | | |
 
-Each cell has one module under `wharf/cells/`, which holds its device table, size slots, netlist template, floorplan and layout steps. `wharf/cells/register.txt` lists the cells, and the command line, the Makefile and the tests read it. To add a cell, you write its module, add its name to the register and give it a `[[cell]]` entry in the sign-off configuration. Shared device primitives, the placer and the routing are in `wharf/layout/`.
+Each cell has one module under `wharf/cells/`, which holds its device table, size slots, netlist template, floorplan and layout steps, and the rules of its layout check (its mirror axis, the shared nets drawn on the axis and the supply of each channel's dummies). `wharf/cells/register.txt` lists the cells, and the command line, the Makefile and the tests read it. To add a cell, you write its module, add its name to the register and give it a `[[cell]]` entry in the sign-off configuration. Shared device primitives, the placer, the routing and the layout check are in `wharf/layout/`.
 
-Every netlist and layout is generated from `targets/comparator_1v2.sizes.toml`. The committed netlists in `cells/` are generated files, and `signoff run` fails when they differ from a fresh build. The netlist writer gives every MOS its source and drain area and perimeter from the stripes that the floorplan draws, the dummies' diffusion included, so schematic simulations carry the junction capacitance of the layout but not its wiring. See `doc/amplifier_pair.rst` for the amplifier pair's design and figures.
+Each `[[fault]]` of the sign-off configuration is a patch under `tests/faults/` that `signoff run` applies to a copy of the project. The two layout faults (the p-tap guard ring left out, and the end dummies of the nmos row left out) rebuild the layout and must make `make check-layout` report them.
+
+Every netlist and layout is generated from `targets/comparator_1v2.sizes.toml`. The committed netlists in `cells/` are generated files, and `signoff run` fails when they differ from a fresh build. The netlist writer gives every MOS its source and drain area and perimeter from the stripes that the floorplan draws, so schematic simulations carry the junction capacitance of the layout but not its wiring. A dummy finger beside a node is an off transistor from that node to its supply, and the schematic lists it. See `doc/amplifier_pair.rst` for the amplifier pair's design and figures.
 
 ## Ports and timing
 
@@ -77,11 +79,11 @@ The decision depends on the input in both phases, because C1 samples the opposit
 | `wharf/` | the Python package: sizes reader, cell register and cell modules, netlist writer, gain prediction, layout primitives, placer and routing |
 | `targets/` | the chosen sizes |
 | `cells/` | generated schematic netlists |
-| `benches/` | ngspice decks; `amplifier.sp` is a sign-off bench, and `amplifier_op.sp` and `node_cap.sp` are characterisation benches for `signoff sim` |
+| `benches/` | ngspice decks; `amplifier.sp` is a sign-off bench, and `amplifier_op.sp`, `node_cap.sp` and `node_coupling.sp` are characterisation benches for `signoff sim` |
 | `signoff/` | the sign-off configuration, the amplifier pair's entries, the locked limits and the pending list |
 | `study/` | the studies, their configurations for `signoff sim` and their records |
 | `doc/` | the design review table, the cell reports and the figures of the runs that they cite |
-| `tests/` | the tests, with the project's own inputs in `tests/cases/` |
+| `tests/` | the tests, with the project's own inputs in `tests/cases/` and the planted faults in `tests/faults/` |
 
 `benches/` holds a `.spiceinit` with the kit's ngspice init, so a deck run by hand gives the sign-off figures. To run the amplifier bench by hand at tt, go to `benches/` and run `ngspice -b amplifier.sp`.
 
