@@ -103,7 +103,7 @@ Layout check
    * - dummy
      - the outermost finger at either end of a diffusion island has its gate, or the diffusion outside it, on a net other than its channel's supply
 
-On the committed cell it finds nothing. It XORs 18 layers and tests 11 islands and 2 resistor bodies for rings and 11 islands for end dummies. Two planted faults in ``tests/faults/`` are ``[[fault]]`` entries of the sign-off configuration. ``signoff run`` applies each to a copy of the project, rebuilds the layout and runs ``make check-layout``, which must fail and print the words given.
+On the committed cell it finds nothing, in the layout check stage of ``.ci/run`` on commit a752ee1. It XORs 18 layers and tests 11 islands and 2 resistor bodies for rings and 11 islands for end dummies. Two planted faults in ``tests/faults/`` are ``[[fault]]`` entries of the sign-off configuration. ``signoff run`` applies each to a copy of the project, rebuilds the layout and runs ``make check-layout``, which must fail and print the words given. The findings below are those of the same run.
 
 .. list-table::
    :header-rows: 1

@@ -146,3 +146,20 @@ def test_axis_device_off_grid_fails(layers):
         amplifier_pair.layout(chosen, layers)
     print(f"error: {caught.value}")
     assert "xbias_p" in str(caught.value) and "can't be centred on the axis" in str(caught.value)
+
+
+def test_half_nets_meeting_at_the_axis_fail(layers, monkeypatch):
+    # Without the inner dummies and the gap at the axis, out_a's track would run into its mirror image out_b
+    single = amplifier_pair.placer.single
+
+    def bare(device, mos, supply):
+        group = single(device, mos, supply)
+        group.islands[0].dummy_left = group.islands[0].dummy_right = False
+        return group
+
+    monkeypatch.setattr(amplifier_pair.placer, "single", bare)
+    monkeypatch.setattr(amplifier_pair, "CENTRE_GAP", 0)
+    with pytest.raises(LayoutError) as caught:
+        amplifier_pair.layout(sizes_module.load(SIZES_FILES["committed"]), layers)
+    print(f"error: {caught.value}")
+    assert "reaches its mirror image at the axis" in str(caught.value)
