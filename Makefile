@@ -5,12 +5,12 @@ BASE_PYTHON ?= python3
 SIZES := targets/comparator_1v2.sizes.toml
 CONFIG := signoff/offset_comparator.toml
 CELLS := $(shell grep -v '^\#' wharf/cells/register.txt)
-SOURCES := $(wildcard wharf/*.py wharf/cells/*.py wharf/layout/*.py) wharf/cells/register.txt
+SOURCES := $(wildcard wharf/*.py wharf/cells/*.py wharf/layout/*.py wharf/devices/*.py) wharf/cells/register.txt
 
 # Run at most 4 ngspice processes at once, and no more than there are cores
 JOBS ?= $(shell cores=$$(nproc); [ $$cores -gt 4 ] && cores=4; echo $$cores)
 
-.PHONY: all venv netlists layouts check-layout signoff test characterise clean
+.PHONY: all venv tables netlists layouts check-layout signoff test benchmark characterise clean
 
 all: signoff
 
@@ -22,6 +22,10 @@ venv: .venv/.installed
 	.venv/bin/pip install --quiet --upgrade pip
 	.venv/bin/pip install --quiet -e ".[test]"
 	touch $@
+
+# Build the device tables that are missing or stale; each is one ngspice run of about 13 s
+tables: venv
+	$(PYTHON) -m wharf tables --jobs $(JOBS)
 
 # Write the netlists; signoff compares them with the committed cells/
 netlists: $(CELLS:%=build/cells/%.spice)
@@ -44,9 +48,18 @@ check-layout: layouts
 signoff: netlists layouts
 	signoff run $(CONFIG) -j $(JOBS)
 
-# The tests simulate the built netlists and extract the built layouts
-test: venv netlists layouts
-	$(PYTHON) -m pytest -v
+# Write the shared-header study netlist that the solver comparison simulates
+build/study/shared_header/amplifier_pair.spice: study/amplifier/shared_header.sizes.toml $(SOURCES) | venv
+	$(PYTHON) -m wharf netlist study/amplifier/shared_header.sizes.toml build/study/shared_header
+
+# The tests simulate the built netlists, extract the built layouts and read the tables
+test: venv tables netlists layouts build/study/shared_header/amplifier_pair.spice
+	$(PYTHON) -m pytest -v -s
+
+# Time the solver against signoff sim, and the table build from nothing on 2 and 8 workers
+benchmark: tables netlists
+	$(PYTHON) study/engine/speed.py
+	$(PYTHON) study/engine/table_build.py --jobs 2 8
 
 # Run the studies that sign-off leaves out; each takes minutes
 characterise: netlists layouts

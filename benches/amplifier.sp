@@ -2,6 +2,8 @@ amplifier_pair open-loop gain, gm, current and swing asymmetry
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../cells/amplifier_pair.spice
 .param vdd=1.2
+.param diff=0
+.csparam diff={diff}
 
 xdut in_a out_a in_b out_b vdd vss amplifier_pair
 vsupply vdd 0 {vdd}
@@ -20,7 +22,52 @@ foreach half a b
   meas dc trip when v(out_$half)=v(in_$half)
   set trip_$half = $&trip
 end
+
+* In the differential mode, sweep each half again with the other held at its own trip point, until neither
+* trip moves by more than 2 uV. A header shared by the halves couples the two trips.
 set trips = ( $trip_a $trip_b )
+if diff = 1
+  set rounds = 0
+  set moved = 1
+  while $moved > 2u
+    let next = $rounds + 1
+    set rounds = $&next
+    if $rounds > 10
+      echo error: the trip points of the halves do not settle
+      quit 1
+    end
+    set moved = 0
+
+    * sweep 25 mV either side of the last trip, with the other half at its latest one
+    alter vin_b dc = $trips[2]
+    let start = $trips[1] - 25m
+    let stop = $trips[1] + 25m
+    dc vin_a $&start $&stop 0.25m
+    meas dc trip when v(out_a)=v(in_a)
+    let change = abs(trip - $trips[1])
+    set moved = $&change
+    set trips = ( $&trip $trips[2] )
+
+    alter vin_a dc = $trips[1]
+    let start = $trips[2] - 25m
+    let stop = $trips[2] + 25m
+    dc vin_b $&start $&stop 0.25m
+    meas dc trip when v(out_b)=v(in_b)
+    let change = abs(trip - $trips[2])
+    if change > $moved
+      set moved = $&change
+    end
+    set trips = ( $trips[1] $&trip )
+  end
+  set trip_a = $trips[1]
+  set trip_b = $trips[2]
+
+  * print the settled trip of each half, since trip above also holds the rounds before
+  let trip_v = $trip_a
+  print trip_v
+  let trip_v = $trip_b
+  print trip_v
+end
 
 * supply current with both halves at their trip points
 alter vin_a dc = $trip_a
@@ -29,10 +76,14 @@ op
 let supply_ua = -i(vsupply) * 1e6
 print supply_ua
 
-* measure each half about its trip point
+* measure each half about its trip point, with the other half mirrored about its own in the differential mode
+set others = ( b a )
+set mirrors = ( $trip_b $trip_a )
 set index = 1
 foreach half a b
   set trip = $trips[$index]
+  set other = $others[$index]
+  set mirror = $mirrors[$index]
   let next = $index + 1
   set index = $&next
 
@@ -40,22 +91,36 @@ foreach half a b
   foreach step -18m -1m 0 1m 18m
     let level = $trip + $step
     alter vin_$half dc = $&level
+    if diff = 1
+      let level = $mirror - $step
+      alter vin_$other dc = $&level
+    end
     op
     let out = v(out_$half)
     set out_$step = $&out
   end
   alter vin_$half dc = $trip
+  if diff = 1
+    alter vin_$other dc = $mirror
+  end
 
   * output resistance from a test current of plus and minus 0.1 uA
   alter itest_$half dc = 1e-7
+  if diff = 1
+    alter itest_$other dc = -1e-7
+  end
   op
   let out = v(out_$half)
   set high = $&out
   alter itest_$half dc = -1e-7
+  if diff = 1
+    alter itest_$other dc = 1e-7
+  end
   op
   let out = v(out_$half)
   set low = $&out
   alter itest_$half dc = 0
+  alter itest_$other dc = 0
 
   let gain = ($out_-1m - $out_1m) / 2m
   let resistance = ($high - $low) / 2e-7

@@ -65,8 +65,8 @@ The plan was reviewed before any design work, and the first block after it lande
      - C1 of 250 fF loses most of the gain in the input divider, because the amplifier's input capacitance is 550 fF to 720 fF with its Miller part, so 2A at the decision instant was 6.1 to 11.3.
      - high
      - C1 of about 1 pF, the budget written as 2 A C1 / (C1 + Cin) of at least 14, and Cin predicted by the sizing tool with its Miller part.
-     - spec gain at every corner, and the tool's input-capacitance comparison with ngspice
-     - open, capacitor arrays and sizing engine not built
+     - spec gain at every corner, and the solver's input-capacitance comparison with ngspice in ``tests/test_solver_comparison.py``, where the predicted Cin of the committed cell (547 fF to 719 fF) lies within 1 % of ``benches/amplifier_input.sp`` at five corners (``doc/sizing_engine.rst``)
+     - open, capacitor arrays and the search of the sizing engine not built
    * - R10
      - The gain spreads by 2.4 over the corners, so C1 cannot satisfy both the gain at ff, 125 C, 1.3 V and the memory error at sf, -40 C, 1.1 V with margin.
      - high
@@ -77,7 +77,7 @@ The plan was reviewed before any design work, and the first block after it lande
      - The halves' single-finger loads are unmatched. The gain difference is 8.06 % sigma at ss, -40 C, 1.1 V over 40 samples (``study/amplifier/sizing.rst``), so delta A vid / 2 at 20 mV is about 19 mV at one sigma against a 10 mV budget.
      - high
      - Loads sized for matching and placed next to the axis, and a lower cold-corner gain. The mismatch bench will print the gain and the signed vocm shift at vid = +20 mV and -20 mV, held at 3 sigma.
-     - spec gain and spec common_mode over mismatch; until then ``gain_difference_pct`` of the amplifier bench over 40 samples (``make characterise``)
+     - spec gain and spec common_mode over mismatch; until then ``gain_difference_pct`` of the amplifier bench over 40 samples (``make characterise``), and the solver's gain-mismatch prediction in ``tests/test_solver_comparison.py``, 8.07 % against 6.10 % sigma over 40 samples at ss_m40_1v1 for the committed cell (a listed miss at 1.32) and 5.40 % against 4.94 % for the shared header with load resistors (``doc/sizing_engine.rst``)
      - open, listed under spec gain and common_mode
    * - R12
      - The two halves of the amplifier pair layout are not mirror images. Both PMOS end dummies sit on hdr_a, so at tt the extracted hdr_a carries 169.8 fF against 122.7 fF on hdr_b (``tests/test_node_cap.py``).

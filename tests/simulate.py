@@ -84,3 +84,49 @@ def simulate(config, benches, corner, folder, needed=None, schematic=True):
     if done.returncode != 0:
         raise SimulationError(f"{where}: exit code {done.returncode}\n{output}")
     return figures(output, benches, corner, needed, where)
+
+
+def run(config, benches, corners, folder, at=None, samples=None, schematic=True):
+    """Run signoff sim at several corners (and one --at setting or a sample count), and return its output."""
+    folder = Path(folder)
+    if folder.exists() and any(folder.iterdir()):
+        raise SimulationError(f"{folder}: the output folder is not empty")
+    line = command(config, benches, ",".join(corners), folder, schematic)
+    if at:
+        line += ["--at", at]
+    if samples:
+        line += ["--samples", str(samples)]
+    where = f"`{' '.join(line)}` (runs in {folder})"
+    print("running", " ".join(line), flush=True)
+    try:
+        done = subprocess.run(line, cwd=ROOT, capture_output=True, text=True, timeout=3600)
+    except (OSError, subprocess.TimeoutExpired) as error:
+        raise SimulationError(f"{where}: {error}") from None
+    output = done.stdout + done.stderr
+    print(output, end="")
+    if done.returncode != 0:
+        raise SimulationError(f"{where}: exit code {done.returncode}\n{output}")
+    return output, where
+
+
+SIGMA = re.compile(r"^(?P<low>[-+0-9.eE]+)\.\.(?P<high>[-+0-9.eE]+)\(sigma (?P<sigma>[-+0-9.eE]+)\)$")
+
+
+def sigma(output, bench, label, name, where="signoff sim"):
+    """The sigma that signoff sim printed for one figure on a bench's mismatch line."""
+    head = f"{bench} {label} mismatch: "
+    line = next((line for line in output.splitlines() if line.startswith(head)), None)
+    if line is None:
+        raise SimulationError(f"{where}: no mismatch line for the bench {bench} at {label}")
+    for word in line[len(head):].split(", "):
+        key, equals, text = word.partition("=")
+        if key.strip() != name:
+            continue
+        found = SIGMA.match(text.strip())
+        if not found:
+            raise SimulationError(f"{where}: {bench} at {label}: {word!r} has no sigma")
+        value = float(found["sigma"])
+        if not math.isfinite(value) or value < 0:
+            raise SimulationError(f"{where}: {bench} at {label}: sigma {value!r} of {name} is not a spread")
+        return value
+    raise SimulationError(f"{where}: {bench} at {label}: {name} missing from {line!r}")

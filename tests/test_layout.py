@@ -163,3 +163,17 @@ def test_half_nets_meeting_at_the_axis_fail(layers, monkeypatch):
         amplifier_pair.layout(sizes_module.load(SIZES_FILES["committed"]), layers)
     print(f"error: {caught.value}")
     assert "reaches its mirror image at the axis" in str(caught.value)
+
+
+@pytest.mark.parametrize("case, words", [
+    ("shared_header.toml", "topology.header = 'shared'"),
+    ("series_load.toml", "topology.load_resistor = 'series'"),
+    ("stack_of_three.toml", "load.nmos.stack = 3, load.pmos.stack = 3"),
+])
+def test_undrawn_topology_fails(layers, case, words):
+    # Only one header a half, no load resistor and unstacked loads are drawn; the rest are for simulation
+    path = ROOT / "tests" / "cases" / "sizes" / case
+    with pytest.raises(LayoutError) as caught:
+        amplifier_pair.layout(sizes_module.load(path), layers)
+    print(f"error: {caught.value}")
+    assert str(caught.value).startswith(f"{path}: {words}: the layout draws only")

@@ -129,3 +129,72 @@ def test_netlist_command(tmp_path, capsys, monkeypatch):
     print(printed, end="")
     assert (tmp_path / "amplifier_pair.spice").read_text() == (ROOT / "cells/amplifier_pair.spice").read_text()
 
+
+
+def _instances(case, folder):
+    """The netlist of a sizes file with its instances by name, each as its list of words."""
+    path = netlist.write_cells(case, folder)[0]
+    text = path.read_text()
+    found = {line.split()[0]: line.split() for line in text.splitlines() if line.startswith("x")}
+    print(f"{case.name}: {len(found)} instances")
+    return text, found
+
+
+def test_shared_header(tmp_path):
+    text, found = _instances(CASES / "sizes/shared_header.toml", tmp_path)
+    headers = [name for name, words in found.items() if words[2] == "bias" and name != "xbias_p"]
+    print("header devices:", headers)
+    assert headers == ["xh"]
+    assert found["xh"][1:5] == ["hdr", "bias", "vdd", "vdd"]
+
+    # Check that both halves' amplifier and load PMOS sources sit on the one header node
+    for half in amplifier_pair.HALVES:
+        print(f"half {half}: xp source {found[f'x{half}_p'][3]}, xlp source {found[f'x{half}_lp'][3]}")
+        assert found[f"x{half}_p"][3] == found[f"x{half}_lp"][3] == "hdr"
+    assert not any(f"hdr_{half}" in text for half in amplifier_pair.HALVES)
+    assert not any(name.endswith(("_d1", "_d2")) for name in found)
+    assert "simulation studies only" in text
+
+
+def test_series_load_resistor(tmp_path):
+    _, found = _instances(CASES / "sizes/series_load.toml", tmp_path)
+    for half in amplifier_pair.HALVES:
+        chain = [found[f"x{half}_rl{number}"][1:4] for number in (1, 2)]
+        print(f"half {half}: resistor segments {chain}")
+        assert chain == [[f"out_{half}", f"rl1_{half}", "vss"], [f"rl1_{half}", f"ld_{half}", "vss"]]
+        assert found[f"x{half}_rl1"][4] == "sky130_fd_pr__res_xhigh_po_0p69" and found[f"x{half}_rl1"][5] == "l=4"
+
+        # Check that the loads hang on ld and the amplifier on out
+        for name in (f"x{half}_ln", f"x{half}_lp"):
+            assert found[name][1] == found[name][2] == f"ld_{half}", found[name]
+        assert found[f"x{half}_n"][1] == found[f"x{half}_p"][1] == f"out_{half}"
+
+
+def test_stack_of_three(tmp_path):
+    _, found = _instances(CASES / "sizes/stack_of_three.toml", tmp_path)
+    for half in amplifier_pair.HALVES:
+        for name, supply in (("ln", "vss"), ("lp", "vdd")):
+            stack = [found[f"x{half}_{name}{number}"] for number in (1, 2, 3)]
+            print(f"half {half}: {name} stack {[words[1:5] for words in stack]}")
+            assert f"x{half}_{name}" not in found and f"x{half}_{name}4" not in found
+            assert [words[1] for words in stack] == [f"out_{half}", f"{name}1_{half}", f"{name}2_{half}"]
+            assert [words[3] for words in stack] == [f"{name}1_{half}", f"{name}2_{half}", supply]
+            assert all(words[2] == f"out_{half}" and words[4] == supply for words in stack)
+
+
+def test_estimated_junctions_of_one_finger(tmp_path):
+    # A one-finger device drawn alone owns both of its inner stripes whole
+    _, found = _instances(CASES / "sizes/shared_header.toml", tmp_path)
+    words = dict(word.split("=") for word in found["xa_ln"][6:])
+    print("xa_ln:", words)
+    assert math.isclose(float(words["as"]), STRIPE * 0.42) and words["as"] == words["ad"]
+    assert math.isclose(float(words["ps"]), 2 * (STRIPE + 0.42)) and words["ps"] == words["pd"]
+
+
+def test_shared_header_study_netlist(tmp_path):
+    _, found = _instances(ROOT / "study/amplifier/shared_header.sizes.toml", tmp_path)
+    print("header:", found["xh"][6:9], "resistor:", found["xa_rl1"][1:])
+    assert found["xh"][6:9] == ["w=68", "l=1", "nf=8"]
+    assert found["xa_rl1"][1:] == ["out_a", "ld_a", "vss", "sky130_fd_pr__res_xhigh_po_1p41", "l=12"]
+    assert found["xa_ln"][1:9] == ["ld_a", "ld_a", "vss", "vss", "sky130_fd_pr__nfet_01v8_lvt", "w=1.86", "l=1.14", "nf=1"]
+    assert found["xa_lp"][1:9] == ["ld_a", "ld_a", "vdd", "vdd", "sky130_fd_pr__pfet_01v8_lvt", "w=7.83", "l=0.9", "nf=1"]

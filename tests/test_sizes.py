@@ -24,6 +24,19 @@ def test_committed_sizes_load():
     print("amplifier nmos", table["amplifier.nmos"])
     assert table["amplifier.nmos"].l >= sizes.MIN_LENGTH
     assert table["bias.resistor"].segments >= 1
+    assert (table["topology.header"], table["topology.load_resistor"]) == ("each_half", "none")
+    assert table["load.nmos"].stack == table["load.pmos"].stack == 1
+
+
+def test_topology_sizes_load():
+    print("reading the series load and the stacked loads")
+    series = sizes.load(CASES / "series_load.toml")
+    print("   load resistor", series["load.resistor"])
+    assert series["load.resistor"].segments == 2
+    stacked = sizes.load(CASES / "stack_of_three.toml")
+    print("   stacks", stacked["load.nmos"].stack, stacked["load.pmos"].stack)
+    assert stacked["load.nmos"].stack == stacked["load.pmos"].stack == 3
+    assert stacked["amplifier.nmos"].stack == 1
 
 
 @pytest.mark.parametrize("case, field, words", [
@@ -44,6 +57,11 @@ def test_committed_sizes_load():
     ("resistor_width.toml", "bias.resistor.w", "0.5 um is not one of the widths"),
     ("unknown_resistor.toml", "bias.resistor.device", "unknown device 'res_nokit_po'"),
     ("unknown_source.toml", "load.source", "'ldo' is not one of vdd, header"),
+    ("missing_topology.toml", "topology.header", "missing"),
+    ("unknown_topology.toml", "topology.header", "'split' is not one of each_half, shared"),
+    ("series_without_resistor.toml", "load.resistor", "missing, and topology.load_resistor = 'series' needs it"),
+    ("zero_stack.toml", "load.nmos.stack", "0 is not a whole number of 1 or more"),
+    ("half_stack.toml", "load.pmos.stack", "1.5 is not a whole number of 1 or more"),
     ("garbled.toml", "load.nmos.w", "not valid TOML at line 20"),
     ("garbled_length.toml", "amplifier.nmos.l", "not valid TOML at line 6"),
     ("garbled_top_level.toml", "supply", "not valid TOML at line 3"),
@@ -62,7 +80,7 @@ def test_garbled_names_the_line():
 
 def test_open_header_names_the_line_and_no_field():
     message = _refused("garbled_header.toml")
-    assert message.startswith(f"{CASES / 'garbled_header.toml'}: not valid TOML at line 24: '[load.pmos' (")
+    assert message.startswith(f"{CASES / 'garbled_header.toml'}: not valid TOML at line 25: '[load.pmos' (")
     assert "load.pmos." not in message
 
 

@@ -43,7 +43,7 @@ def test_garbled_line_names_file_line_and_field(case, line, field, text):
 def test_garbled_header_names_no_field():
     path = CASES / "sizes/garbled_header.toml"
     message = _refused(path)
-    assert message.startswith(f"{path}: not valid TOML at line 24: '[load.pmos' (")
+    assert message.startswith(f"{path}: not valid TOML at line 25: '[load.pmos' (")
 
 
 def test_missing_file():

@@ -4,7 +4,9 @@ import argparse
 import sys
 from pathlib import Path
 
-from wharf import cells, netlist, sizes
+from wharf import cells, corners, inverter, netlist, sizes
+from wharf.devices import DEFAULT_FOLDER, DeviceError
+from wharf.devices import build as device_build
 from wharf.layout import LayoutError, check, tech
 
 
@@ -33,6 +35,45 @@ def _check_layout(arguments):
     return 1 if result.findings else 0
 
 
+def _tables(arguments):
+    device_build.build(arguments.folder, arguments.jobs)
+
+
+def _capacitance(text):
+    """A capacitance such as 1p, 500f or 1e-12, in farads."""
+    scale = {"p": 1e-12, "f": 1e-15, "n": 1e-9}
+    try:
+        if text and text[-1] in scale:
+            value = float(text[:-1]) * scale[text[-1]]
+        else:
+            value = float(text)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"{text!r} is not a capacitance such as 1p or 500f") from None
+    if not value > 0:
+        raise argparse.ArgumentTypeError(f"{text!r} is not a positive capacitance")
+    return value
+
+
+def _amplifier(arguments):
+    table = sizes.load(arguments.sizes)
+    every = corners.read(arguments.limits)
+    chosen = every if arguments.corner == "all" else [corners.named(arguments.corner, arguments.limits)]
+    failed = 0
+    for number, corner in enumerate(chosen, 1):
+        if len(chosen) > 1:
+            print(f"# corner {corner.name} ({number}/{len(chosen)})", flush=True)
+        try:
+            figures = inverter.evaluate(table, corner, arguments.c1, arguments.c2, arguments.tables)
+        except inverter.SolveError as error:
+            print(f"wharf amplifier: {error}", file=sys.stderr)
+            failed += 1
+            continue
+        prefix = f"{corner.name}." if len(chosen) > 1 else ""
+        for line in figures.lines():
+            print(prefix + line)
+    return 1 if failed else 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="wharf")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -56,11 +97,25 @@ def main(argv=None):
     inspect.add_argument("--kit", default=tech.DEFAULT_KIT, help="kit under $PDK_ROOT whose layers to use")
     inspect.set_defaults(action=_check_layout)
 
+    sweep = commands.add_parser("tables", help="build the device tables that are missing or stale")
+    sweep.add_argument("--folder", default=str(DEFAULT_FOLDER), help="table folder (default build/devices)")
+    sweep.add_argument("--jobs", type=int, default=1, help="ngspice runs at once, one thread each")
+    sweep.set_defaults(action=_tables)
+
+    solve = commands.add_parser("amplifier", help="solve the amplifier pair at its trip point and print its figures")
+    solve.add_argument("--corner", required=True, help="a corner of the specification by name, or all")
+    solve.add_argument("--c1", type=_capacitance, default=inverter.DEFAULT_C1, help="input storage capacitor (default 1p)")
+    solve.add_argument("--c2", type=_capacitance, default=inverter.DEFAULT_C2, help="output storage capacitor (default 0.5p)")
+    solve.add_argument("--sizes", default="targets/comparator_1v2.sizes.toml", help="sizes file")
+    solve.add_argument("--limits", default=str(corners.DEFAULT_LIMITS), help="specification with the corners")
+    solve.add_argument("--tables", default=str(DEFAULT_FOLDER), help="table folder (default build/devices)")
+    solve.set_defaults(action=_amplifier)
+
     arguments = parser.parse_args(argv)
     try:
         status = arguments.action(arguments)
     except (sizes.SizesError, tech.TechError, cells.CellError, netlist.NetlistError, LayoutError,
-            check.CheckError) as error:
+            check.CheckError, corners.CornerError, DeviceError, inverter.SolveError) as error:
         print(f"wharf {arguments.command}: {error}", file=sys.stderr)
         return 1
     return status or 0

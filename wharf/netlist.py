@@ -6,6 +6,7 @@ import jinja2
 
 from wharf import cells
 from wharf import sizes as sizes_module
+from wharf.layout import placer
 
 
 class NetlistError(ValueError):
@@ -27,6 +28,25 @@ def mos_line(device, mos_sizes, junctions):
             f"w={width:g} l={mos.l:g} nf={fingers} "
             f"as={_number(junction.source_area)} ad={_number(junction.drain_area)} "
             f"ps={_number(junction.source_perimeter)} pd={_number(junction.drain_perimeter)}")
+
+
+def alone_junctions(devices, mos_sizes):
+    """{device name: Junction} of each device as the placer draws it alone, in one island between end dummies.
+
+    Only for netlists that no floorplan backs: the drawn cell shares stripes with its dummies and neighbours.
+    """
+    found = {}
+    for device in devices:
+        group = placer.single(device, mos_sizes[device.slot], device.bulk)
+        found |= placer.junctions(group, {device.name: device})
+    return found
+
+
+def resistor_lines(name, start, end, inner, resistor, body="vss"):
+    """A resistor in equal segments in series from start to end; inner.format(number) names the nodes between."""
+    nodes = [start] + [inner.format(number) for number in range(1, resistor.segments)] + [end]
+    return [f"{name}{number} {nodes[number - 1]} {nodes[number]} {body} {resistor.model} "
+            f"l={resistor.segment_length:g}" for number in range(1, resistor.segments + 1)]
 
 
 def render(template, **values):

@@ -24,6 +24,7 @@ class Mos:
     w: float
     l: float
     fingers: int
+    stack: int = 1
 
     @property
     def model(self):
@@ -64,12 +65,20 @@ class Sizes:
         raise KeyError(slot)
 
 
-def _field(path, table, dotted):
+def _lookup(table, dotted):
+    """The value at a dotted field, or None where it is missing; TOML has no null, so None is free."""
     value = table
     for word in dotted.split("."):
         if not isinstance(value, dict) or word not in value:
-            raise SizesError(f"{path}: {dotted}: missing")
+            return None
         value = value[word]
+    return value
+
+
+def _field(path, table, dotted):
+    value = _lookup(table, dotted)
+    if value is None:
+        raise SizesError(f"{path}: {dotted}: missing")
     return value
 
 
@@ -92,13 +101,14 @@ def _on_grid(path, dotted, value):
         raise SizesError(f"{path}: {dotted}: {value} um is off the {GRID} um grid")
 
 
-def _mos(path, table, slot, kind):
+def _mos(path, table, slot, kind, stacked=False):
     device = _field(path, table, f"{slot}.device")
     if device not in MOS_DEVICES:
         raise SizesError(f"{path}: {slot}.device: unknown device {device!r}; known are {', '.join(MOS_DEVICES)}")
     if MOS_DEVICES[device] != kind:
         raise SizesError(f"{path}: {slot}.device: {device} is not a {kind}-channel device")
-    mos = Mos(device, _number(path, table, f"{slot}.w"), _number(path, table, f"{slot}.l"), _count(path, table, f"{slot}.fingers"))
+    mos = Mos(device, _number(path, table, f"{slot}.w"), _number(path, table, f"{slot}.l"),
+              _count(path, table, f"{slot}.fingers"), _count(path, table, f"{slot}.stack") if stacked else 1)
     if mos.l < MIN_LENGTH - 1e-9:
         raise SizesError(f"{path}: {slot}.l: {mos.l} um is under the {MIN_LENGTH} um minimum of {device}")
     if mos.finger_width < MIN_FINGER_WIDTH - 1e-9:
@@ -135,10 +145,18 @@ def load(path):
 
     # Check every slot of every cell
     for cell in cells.modules():
+        stacked = getattr(cell, "STACKED_SLOTS", ())
         for slot, kind in cell.MOS_SLOTS.items():
-            mos[slot] = _mos(path, table, slot, kind)
+            mos[slot] = _mos(path, table, slot, kind, slot in stacked)
         for slot in cell.RESISTOR_SLOTS:
             resistors[slot] = _resistor(path, table, slot)
         for slot, allowed in cell.CHOICES.items():
             choices[slot] = _choice(path, table, slot, allowed)
+
+        # Check the slots that a choice asks for, and any that are given anyway
+        for slot, (choice, value) in getattr(cell, "CHOSEN_RESISTOR_SLOTS", {}).items():
+            if _lookup(table, slot) is not None:
+                resistors[slot] = _resistor(path, table, slot)
+            elif choices[choice] == value:
+                raise SizesError(f"{path}: {slot}: missing, and {choice} = {value!r} needs it")
     return Sizes(path, mos, resistors, choices)

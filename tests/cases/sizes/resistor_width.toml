@@ -20,12 +20,14 @@ device = "nfet_01v8_lvt"
 w = 0.42
 l = 0.35
 fingers = 1
+stack = 1
 
 [load.pmos]
 device = "pfet_01v8_lvt"
 w = 0.84
 l = 0.35
 fingers = 1
+stack = 1
 
 [header.pmos]
 device = "pfet_01v8_lvt"
@@ -44,3 +46,7 @@ device = "res_xhigh_po"
 w = 0.5
 l = 50.0
 segments = 2
+
+[topology]
+header = "each_half"
+load_resistor = "none"

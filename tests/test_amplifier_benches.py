@@ -1,0 +1,83 @@
+"""Amplifier drive modes, input and phi1 benches"""
+
+import subprocess
+
+import simulate
+from simulate import ROOT, SimulationError
+
+CONFIG = "signoff/offset_comparator.toml"
+CORNER = "tt"
+C1_FF, C2_FF = 1000.0, 500.0
+
+
+def simulate_at(benches, folder, setting, needed):
+    """Figures of one signoff sim run at tt with one .param set by --at, which simulate() has no way to pass."""
+    line = simulate.command(CONFIG, benches, CORNER, folder) + ["--at", setting]
+    where = f"`{' '.join(line)}` (runs in {folder})"
+    print("running", " ".join(line), flush=True)
+
+    # Catch a missing tool and a hung run as failures of this run
+    try:
+        done = subprocess.run(line, cwd=ROOT, capture_output=True, text=True, timeout=3600)
+    except (OSError, subprocess.TimeoutExpired) as error:
+        raise SimulationError(f"{where}: {error}") from None
+    output = done.stdout + done.stderr
+    print(output, end="")
+    if done.returncode != 0:
+        raise SimulationError(f"{where}: exit code {done.returncode}\n{output}")
+
+    # Read the line labelled with the corner and the setting, which signoff prints as given (1.0, not 1)
+    return simulate.figures(output, benches, f"{CORNER} {setting}", needed, where)
+
+
+def test_drive_modes_agree_with_own_headers(tmp_path):
+    # Run the bench with one half moving, then with both moving in opposite directions
+    names = ["gain", "gm_us", "shift_mv"]
+    single = simulate.simulate(CONFIG, ["amplifier"], CORNER, tmp_path / "single",
+                               needed={"amplifier": names})["amplifier"]
+    differential = simulate_at(["amplifier"], tmp_path / "differential", "diff=1.0",
+                               needed={"amplifier": names})["amplifier"]
+
+    # Print every figure before judging any
+    apart = []
+    for name in names:
+        one, both = single[name], differential[name]
+        allowed = 0.2 if name == "shift_mv" else 0.01 * abs(one)
+        print(f"  {name}: one half moving {one:.5g}, both moving {both:.5g}, allowed difference {allowed:.3g}")
+        if abs(both - one) > allowed:
+            apart.append(f"{name} {one:.5g} against {both:.5g}")
+    assert not apart, "drive modes differ on the committed cell: " + "; ".join(apart)
+
+
+def test_input_bench_gain_matches_amplifier(tmp_path):
+    found = simulate.simulate(CONFIG, ["amplifier", "amplifier_input"], CORNER, tmp_path / "sim",
+                              needed={"amplifier": ["gain"], "amplifier_input": ["ac_gain", "cin_ff"]})
+
+    # Compare the AC gain at 10 kHz with the slope over plus and minus 1 mV
+    gain, ac_gain = found["amplifier"]["gain"], found["amplifier_input"]["ac_gain"]
+    ratio = ac_gain / gain
+    print(f"  gain {gain:.5g}, AC gain {ac_gain:.5g}, ratio {ratio:.4f}, "
+          f"input capacitance {found['amplifier_input']['cin_ff']:.1f} fF")
+    assert 0.95 <= ratio <= 1.05
+
+
+def test_phi1_node_and_time_constant(tmp_path):
+    # Run the bench at c1 of 1 pF and 2 pF
+    needed = {"amplifier_phi1": ["node_ff", "tau_ns"]}
+    small = simulate.simulate(CONFIG, ["amplifier_phi1"], CORNER, tmp_path / "c1_1p", needed)["amplifier_phi1"]
+    large = simulate_at(["amplifier_phi1"], tmp_path / "c1_2p", "c1=2p", needed)["amplifier_phi1"]
+
+    # The node conductance does not depend on c1, so tau grows with the node capacitance alone.
+    # With about 0.3 pF of devices that is 2.8 pF over 1.8 pF, a ratio near 1.55.
+    devices = small["node_ff"] - C1_FF - C2_FF
+    expected = (small["node_ff"] + C1_FF) / small["node_ff"]
+    ratio = large["tau_ns"] / small["tau_ns"]
+    print(f"  c1 1 pF: node {small['node_ff']:.1f} fF (devices {devices:.1f} fF), tau {small['tau_ns']:.4g} ns")
+    print(f"  c1 2 pF: node {large['node_ff']:.1f} fF, tau {large['tau_ns']:.4g} ns")
+    print(f"  tau ratio {ratio:.4f}, expected {expected:.4f} from the node capacitance")
+
+
+    # Check the node against the storage capacitors and tau against the estimate
+    assert C1_FF + C2_FF <= small["node_ff"] <= C1_FF + C2_FF + 2000.0
+    assert 1.3 <= ratio <= 2.1
+    assert abs(ratio / expected - 1) <= 0.03

@@ -4,7 +4,7 @@ wharf-null is an offset-cancelled comparator front end for SKY130 at 1.2 V, with
 
 The specification is `signoff/offset_comparator.limits.toml`, a copy of the locked limits. The block is built one cell at a time, and every part that is not built yet stands in `signoff/pending` with its reason.
 
-Today `wharf` reads the sizes, writes the schematic netlist and draws the layout of the amplifier pair, and predicts the amplifier's gain A at tt from its operating point. The sizing engine, which solves the amplifier at its trip point from device tables and searches the sizes under every row, is the next step.
+Today `wharf` reads the sizes, writes the schematic netlist and draws the layout of the amplifier pair, builds device tables from the kit's models, and solves the amplifier pair at its trip point from those tables at any corner of the specification (`doc/sizing_engine.rst`). The search over sizes under every row is the next step.
 
 ## Setting up and running
 
@@ -15,11 +15,11 @@ make          # virtual environment, netlists and layouts from source, then sign
 make test     # the tests
 ```
 
-`make` writes the netlists to `build/cells/`, the layouts to `build/gds/` and then runs `signoff run signoff/offset_comparator.toml`. Only a last line of `SIGNOFF PASS` means that the block is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, and the block is not signed off. `make test` builds the netlists and layouts first, because some tests simulate the extracted layout.
+`make` writes the netlists to `build/cells/`, the layouts to `build/gds/` and then runs `signoff run signoff/offset_comparator.toml`. Only a last line of `SIGNOFF PASS` means that the block is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, and the block is not signed off. `make test` builds the device tables, netlists and layouts first, because some tests read the tables and some simulate the extracted layout. `make tables` builds the device tables into `build/devices/` and rebuilds only those whose decks or kit models changed.
 
 Every `signoff run` and `signoff sim` that the project starts runs at most 4 ngspice processes at once, and no more than the machine has cores (`make JOBS=N` sets another count). `make characterise` runs the studies that sign-off leaves out (the corner crossings, 40 mismatch samples of the halves' gain difference, the clock delay chain and the seconds per bench run), which take several minutes.
 
-`make check-layout` runs the project's own layout check on every drawn cell. `.ci/run` is the continuous-integration job. It checks the tools, installs the package into `.venv`, builds every netlist and layout, runs the layout check, runs `make test`, runs `signoff run` whole, prints `signoff/pending` and prints the wall time of every stage. It works with an empty HOME.
+`make check-layout` runs the project's own layout check on every drawn cell. `make benchmark` times the solver against `signoff sim` and the table build on 2 and 8 workers. `.ci/run` is the continuous-integration job. It checks the tools, installs the package into `.venv`, builds the device tables and every netlist and layout, runs the layout check, runs `make test`, runs `signoff run` whole, prints `signoff/pending` and prints the wall time of every stage. It works with an empty HOME.
 
 | tool | used for |
 |---|---|
@@ -28,7 +28,7 @@ Every `signoff run` and `signoff sim` that the project starts runs at most 4 ngs
 | Magic, netgen, KLayout | called by `signoff` |
 | SKY130 PDK (sky130A under `$PDK_ROOT`) | models, layer map and rule decks |
 
-The Python packages are numpy, jinja2 and klayout, with pytest for the tests, all installed from PyPI by `make venv`. scipy and sympy, which the sizing engine will use, are added when it lands. Every package named in the requirements is served by PyPI, so none stands in for another. No apt packages are needed beyond the tools above.
+The Python packages are numpy, scipy, jinja2 and klayout, with pytest for the tests, all installed from PyPI by `make venv`. sympy, which the phase equations will use, is added when they land. Every package named in the requirements is served by PyPI, so none stands in for another. No apt packages are needed beyond the tools above.
 
 ## The wharf command
 
@@ -36,6 +36,8 @@ The Python packages are numpy, jinja2 and klayout, with pytest for the tests, al
 |---|---|
 | `wharf netlist SIZES FOLDER [--cell NAME]` | writes the schematic netlist of every registered cell, or of the named ones |
 | `wharf layout SIZES FOLDER [--cell NAME] [--kit KIT]` | draws the GDS of every registered cell, or of the named ones |
+| `wharf tables [--jobs N]` | builds the device tables that are missing or stale into `build/devices/`, one ngspice run of one thread for each table, with a line for each |
+| `wharf amplifier --corner NAME [--c1 1p --c2 0.5p] [--sizes FILE]` | solves the amplifier pair at one corner of the specification, or at every one with `--corner all`, and prints its figures as `name = value` lines |
 | `wharf check-layout GDS CELL [--kit KIT]` | checks one drawn cell for mirror symmetry about its axis, closed guard rings and a dummy on the supply at each end of every diffusion island, prints one line per finding and what it checked, and fails on any finding |
 
 `python -m wharf` runs the same command from the virtual environment.
@@ -76,10 +78,10 @@ The decision depends on the input in both phases, because C1 samples the opposit
 
 | path | contents |
 |---|---|
-| `wharf/` | the Python package: sizes reader, cell register and cell modules, netlist writer, gain prediction, layout primitives, placer and routing |
+| `wharf/` | the Python package: sizes reader, cell register and cell modules, netlist writer, device tables (`wharf.devices`), amplifier solver (`wharf.inverter`), the stock gm/ID reference (`wharf.stock`), gain prediction, layout primitives, placer and routing |
 | `targets/` | the chosen sizes |
 | `cells/` | generated schematic netlists |
-| `benches/` | ngspice decks; `amplifier.sp` is a sign-off bench, and `amplifier_op.sp`, `node_cap.sp` and `node_coupling.sp` are characterisation benches for `signoff sim` |
+| `benches/` | ngspice decks; `amplifier.sp` is a sign-off bench (`.param diff=1` drives the halves in opposite directions, as phi2 does), and `amplifier_op.sp`, `amplifier_input.sp`, `amplifier_phi1.sp`, `node_cap.sp` and `node_coupling.sp` are characterisation benches for `signoff sim` |
 | `signoff/` | the sign-off configuration, the amplifier pair's entries, the locked limits and the pending list |
 | `study/` | the studies, their configurations for `signoff sim` and their records |
 | `doc/` | the design review table, the cell reports and the figures of the runs that they cite |
