@@ -38,9 +38,7 @@ def _ngspice_point(tmp_path, kind, width, length, fingers, vgs, vds, vbs, proces
     ("nfet_01v8_lvt", 64.0, 0.7, 8, 0.483, 0.483, 0.0),
     ("pfet_01v8_lvt", 1.74, 0.9, 1, 0.62, 0.62, 0.0),
     ("pfet_01v8_lvt", 67.2, 0.7, 16, 0.67, 0.69, 0.03),
-    pytest.param("nfet_01v8_lvt", 2.0, 0.35, 1, 0.52, 0.11, 0.21, marks=pytest.mark.xfail(
-        strict=True, reason="listed miss: gds at L = 0.35 um and VDS = 0.11 V reads 7.7 % high, between "
-        "drain grid points where the output conductance turns fastest")),
+    ("nfet_01v8_lvt", 2.0, 0.35, 1, 0.52, 0.11, 0.21),
 ])
 def test_table_matches_ngspice_between_grid_points(tmp_path, kind_name, width, length, fingers, vgs, vds, vbs):
     kind = KINDS[kind_name]

@@ -281,24 +281,25 @@ class Solver:
         flow, partial, values, forward, names = self.currents(voltages, rename, clip=False)
         index = {node: number for number, node in enumerate(nodes)}
         size = len(nodes)
-        conductance = numpy.zeros((size, size))
-        capacitance = numpy.zeros((size, size))
-        for number, terminals in enumerate(names):
-            for node, sign in ((terminals[0], 1.0), (terminals[2], -1.0)):
-                if node not in index:
-                    continue
-                for column_node, derivative in zip(terminals, partial[number]):
-                    if column_node in index:
-                        conductance[index[node], index[column_node]] += sign * derivative
+        places = numpy.array([[index.get(node, -1) for node in terminals] for terminals in names])
 
-            # Stamp the device's terminal charge derivatives, its overlaps and junctions
-            block = _charges(values[number])
-            order = [0, 1, 2, 3] if forward[number] else [2, 1, 0, 3]
-            for row, row_terminal in enumerate(order):
-                for column, column_terminal in enumerate(order):
-                    first, second = terminals[row_terminal], terminals[column_terminal]
-                    if first in index and second in index:
-                        capacitance[index[first], index[second]] += block[row, column]
+        # Stamp each device's drain and source currents by its four terminal voltages
+        conductance = numpy.zeros((size, size))
+        for terminal, sign in ((0, 1.0), (2, -1.0)):
+            rows = numpy.repeat(places[:, terminal][:, None], 4, axis=1)
+            keep = (rows >= 0) & (places >= 0)
+            numpy.add.at(conductance, (rows[keep], places[keep]), sign * partial[keep])
+
+        # Stamp each device's charge derivatives, overlaps and junctions, turned back where it runs reversed
+        blocks = _charges(values)
+        order = numpy.where(forward[:, None], numpy.array([0, 1, 2, 3]), numpy.array([2, 1, 0, 3]))
+        turned = numpy.take_along_axis(places, order, axis=1)
+        rows = numpy.repeat(turned[:, :, None], 4, axis=2)
+        columns = numpy.repeat(turned[:, None, :], 4, axis=1)
+        keep = (rows >= 0) & (columns >= 0)
+        capacitance = numpy.zeros((size, size))
+        numpy.add.at(capacitance, (rows[keep], columns[keep]), blocks[keep])
+
         for item, value in zip(self.cell.resistors, self.resistances):
             first, second = rename.get(item.first, item.first), rename.get(item.second, item.second)
             for node, sign in ((first, 1.0), (second, -1.0)):
@@ -320,23 +321,22 @@ def operating_point(table, corner, folder=DEFAULT_FOLDER, kit="sky130A"):
 
 
 def _charges(values):
-    """The 4 x 4 matrix dQi/dVj over drain, gate, source and bulk of one device, overlaps and junctions included."""
-    get = {name: values[position] for name, position in INDEX.items()}
-    gate = [get["cgd"], get["cgg"], get["cgs"]]
-    drain = [get["cdd"], get["cdg"], get["cds"]]
-    body = [get["cbd"], get["cbg"], get["cbs"]]
+    """The matrices dQi/dVj over drain, gate, source and bulk of every device, [device, 4, 4], overlaps
+    and junctions included."""
+    get = {name: values[:, position] for name, position in INDEX.items()}
+    matrix = numpy.zeros((len(values), 4, 4))
 
     # Rows and columns sum to zero, which gives the bulk column and the source row
-    matrix = numpy.zeros((4, 4))
-    for row, entries in ((0, drain), (1, gate), (3, body)):
-        matrix[row, :3] = [entries[0], entries[1], entries[2]]
-        matrix[row, 3] = -sum(entries)
-    matrix[2] = -(matrix[0] + matrix[1] + matrix[3])
-    for first, second, value in ((1, 0, get["cgdo"]), (1, 2, get["cgso"]), (0, 3, get["capbd"]), (2, 3, get["capbs"])):
-        matrix[first, first] += value
-        matrix[second, second] += value
-        matrix[first, second] -= value
-        matrix[second, first] -= value
+    for row, entries in ((0, ("cdd", "cdg", "cds")), (1, ("cgd", "cgg", "cgs")), (3, ("cbd", "cbg", "cbs"))):
+        for column, name in enumerate(entries):
+            matrix[:, row, column] = get[name]
+        matrix[:, row, 3] = -(get[entries[0]] + get[entries[1]] + get[entries[2]])
+    matrix[:, 2] = -(matrix[:, 0] + matrix[:, 1] + matrix[:, 3])
+    for first, second, name in ((1, 0, "cgdo"), (1, 2, "cgso"), (0, 3, "capbd"), (2, 3, "capbs")):
+        matrix[:, first, first] += get[name]
+        matrix[:, second, second] += get[name]
+        matrix[:, first, second] -= get[name]
+        matrix[:, second, first] -= get[name]
     return matrix
 
 

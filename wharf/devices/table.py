@@ -182,11 +182,11 @@ class Group:
         outside = ((vgs < table.vgs[0] - 1e-9) | (vgs > table.vgs[-1] + 1e-9) | (vds < table.vds[0] - 1e-9)
                    | (vds > table.vds[-1] + 1e-9) | (vbs < table.vbs[0] - 1e-9) | (vbs > table.vbs[-1] + 1e-9))
         self.clipped = bool(outside.any())
-        if clip:
-            vgs = numpy.clip(vgs, table.vgs[0], table.vgs[-1])
-            vds = numpy.clip(vds, table.vds[0], table.vds[-1])
-            vbs = numpy.clip(vbs, table.vbs[0], table.vbs[-1])
-        else:
+        if clip and self.clipped:
+            vgs = numpy.minimum(numpy.maximum(vgs, table.vgs[0]), table.vgs[-1])
+            vds = numpy.minimum(numpy.maximum(vds, table.vds[0]), table.vds[-1])
+            vbs = numpy.minimum(numpy.maximum(vbs, table.vbs[0]), table.vbs[-1])
+        elif not clip:
             for number in numpy.nonzero(outside)[0]:
                 self.blocks[number]._outside(vgs[number:number + 1], vds[number:number + 1], vbs[number:number + 1])
         bodies, drains, gates = self.shape
@@ -217,7 +217,13 @@ class Group:
 def _weights(distance):
     """Lagrange numerators: for each of four nodes, the product of the distances to the other three."""
     d0, d1, d2, d3 = distance.T
-    return numpy.stack([d1 * d2 * d3, d0 * d2 * d3, d0 * d1 * d3, d0 * d1 * d2], axis=1)
+    found = numpy.empty(distance.shape)
+    low, high = d0 * d1, d2 * d3
+    found[:, 0] = d1 * high
+    found[:, 1] = d0 * high
+    found[:, 2] = low * d3
+    found[:, 3] = low * d2
+    return found
 
 
 def _uniform_weights(offset):
