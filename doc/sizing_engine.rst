@@ -28,7 +28,7 @@ You build the tables with ``make tables`` (or ``wharf tables --jobs N``). They a
 
 Each device table covers one process corner (tt, ss, ff, sf, fs) at one temperature (-40 C, 27 C, 125 C), which are the only ones that the specification's corners use. It holds ID, gm, gds, gmbs, the intrinsic capacitances (cgg, cgd, cgs, cdg, cdd, cds, cbg, cbd, cbs), the overlaps cgdo and cgso, and the junctions capbd and capbs of a finger with 0.29 um source and drain extensions. A device of several fingers is one finger of its finger width times the finger count.
 
-The finger width is a table axis because the kit's models are binned in width. In a scratch comparison with ngspice made while the tables were laid out (not kept), a 10 um finger read from a 2 um table scaled by five was 43 % low in current at VGS = 0.45 V. With the width axis the devices of the amplifier pair that ``tests/test_devices.py`` reads agree with ngspice within 4 %. Between grid points the tables are cubic in VGS on the logarithm of the currents, cubic in VDS and linear in VBS. Cubic interpolation is needed for the swing asymmetry, which is a difference of two outputs some 200 mV apart. In a trial with linear interpolation (not kept) the predicted shift at tt was -2.7 mV against 0.6 mV in ngspice.
+The finger width is a table axis because the kit's models are binned in width. In a scratch comparison with ngspice made while the tables were laid out (not kept), a 10 um finger read from a 2 um table scaled by five was 43 % low in current at VGS = 0.45 V. With the width axis the four devices that ``tests/test_devices.py`` reads off the grid agree with ngspice within 4 % in ID, gm, gds and gate capacitance (0.998 to 1.036 in ``.ci/run`` on commit e0a1414). Between grid points the tables are cubic in VGS on the logarithm of the currents, cubic in VDS and linear in VBS. Cubic interpolation is needed for the swing asymmetry, which is a difference of two outputs some 200 mV apart. In a trial with linear interpolation (not kept) the predicted shift at tt was -2.7 mV against 0.6 mV in ngspice.
 
 .. list-table:: Mismatch fits (``make tables`` in ``.ci/run`` on commit 00198b7)
    :header-rows: 1
@@ -177,4 +177,4 @@ Known limits
 * Between the kit's width bins the tables blend two bins, so a finger width just past a bin edge (4.2 um between the 4 um and 6 um points, across the 5 um edge) reads a mixture of both models.
 * The table device has both source and drain as outer stripes, so a multi-finger device, whose inner stripes are shared, gets about 2 % more junction capacitance than the netlist's own. node_ff reads 1 % to 2 % high for that reason.
 * The solver does not include the schematic's dummy fingers.
-* The kit's thermal noise at L = 1 um and VGS = VDS = 0.8 V gives gamma of 2.03, above the bound of 2 that a case of ``tests/test_devices.py`` assumed. The case is kept as a listed miss. The table itself agrees with a direct .noise run within 12 % (same file).
+* The kit's thermal noise at L = 1 um and VGS = VDS = 0.8 V gives gamma of 2.03, above the bound of 2 that a case of ``tests/test_devices.py`` assumed. The case is kept as a listed miss. At an off-grid point the table agrees with a direct .noise run within 12 % (same file, 0.95 thermal and 0.88 flicker in ``.ci/run`` on commit e0a1414).

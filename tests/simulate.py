@@ -67,22 +67,7 @@ def figures(output, benches, corner, needed=None, where="signoff sim"):
 
 def simulate(config, benches, corner, folder, needed=None, schematic=True):
     """Run signoff sim from the project's root in a fresh folder, and return its figures at one corner."""
-    folder = Path(folder)
-    if folder.exists() and any(folder.iterdir()):
-        raise SimulationError(f"{folder}: the output folder is not empty")
-    line = command(config, benches, corner, folder, schematic)
-    where = f"`{' '.join(line)}` (runs in {folder})"
-    print("running", " ".join(line), flush=True)
-
-    # Catch a missing tool and a hung run as failures of this run
-    try:
-        done = subprocess.run(line, cwd=ROOT, capture_output=True, text=True, timeout=3600)
-    except (OSError, subprocess.TimeoutExpired) as error:
-        raise SimulationError(f"{where}: {error}") from None
-    output = done.stdout + done.stderr
-    print(output, end="")
-    if done.returncode != 0:
-        raise SimulationError(f"{where}: exit code {done.returncode}\n{output}")
+    output, where = run(config, benches, [corner], folder, schematic=schematic)
     return figures(output, benches, corner, needed, where)
 
 
@@ -98,6 +83,8 @@ def run(config, benches, corners, folder, at=None, samples=None, schematic=True)
         line += ["--samples", str(samples)]
     where = f"`{' '.join(line)}` (runs in {folder})"
     print("running", " ".join(line), flush=True)
+
+    # Catch a missing tool and a hung run as failures of this run
     try:
         done = subprocess.run(line, cwd=ROOT, capture_output=True, text=True, timeout=3600)
     except (OSError, subprocess.TimeoutExpired) as error:

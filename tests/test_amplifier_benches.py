@@ -1,9 +1,6 @@
 """Amplifier drive modes, input and phi1 benches"""
 
-import subprocess
-
 import simulate
-from simulate import ROOT, SimulationError
 
 CONFIG = "signoff/offset_comparator.toml"
 CORNER = "tt"
@@ -11,20 +8,8 @@ C1_FF, C2_FF = 1000.0, 500.0
 
 
 def simulate_at(benches, folder, setting, needed):
-    """Figures of one signoff sim run at tt with one .param set by --at, which simulate() has no way to pass."""
-    line = simulate.command(CONFIG, benches, CORNER, folder) + ["--at", setting]
-    where = f"`{' '.join(line)}` (runs in {folder})"
-    print("running", " ".join(line), flush=True)
-
-    # Catch a missing tool and a hung run as failures of this run
-    try:
-        done = subprocess.run(line, cwd=ROOT, capture_output=True, text=True, timeout=3600)
-    except (OSError, subprocess.TimeoutExpired) as error:
-        raise SimulationError(f"{where}: {error}") from None
-    output = done.stdout + done.stderr
-    print(output, end="")
-    if done.returncode != 0:
-        raise SimulationError(f"{where}: exit code {done.returncode}\n{output}")
+    """Figures of one signoff sim run at tt with one .param set by --at."""
+    output, where = simulate.run(CONFIG, benches, [CORNER], folder, at=setting)
 
     # Read the line labelled with the corner and the setting, which signoff prints as given (1.0, not 1)
     return simulate.figures(output, benches, f"{CORNER} {setting}", needed, where)

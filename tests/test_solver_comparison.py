@@ -20,7 +20,7 @@ FAIL_BAND = (0.7, 1.4)
 MISS_BAND = (0.85, 1.18)
 
 # A shift this close to zero is a difference of two outputs hundreds of mV apart, so its ratio says
-# nothing; it is held to an absolute difference instead and listed as a miss
+# nothing; it is held to an absolute difference instead, and its ratio is listed where it misses
 SHIFT_FLOOR_MV = 2.0
 SHIFT_DIFFERENCE_MV = 1.0
 

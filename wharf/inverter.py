@@ -11,7 +11,6 @@ from wharf.devices.table import INDEX, LOGGED, Group
 from wharf.devices.table import load as load_table
 
 STEP = 0.018
-TEST_CURRENT = 1e-7
 INPUT_FREQUENCY = 1e4
 NODE_FREQUENCY = 1e3
 DEFAULT_C1 = 1e-12
@@ -57,7 +56,6 @@ class Circuit:
     """Devices of the pair and its bias branch, with the header and load topology of a sizes file."""
     devices: list
     resistors: list
-    halves: tuple = ("a", "b")
 
 
 def circuit(table):
@@ -216,17 +214,17 @@ class Solver:
                      numpy.array(flow_signs), numpy.array(rows, dtype=int), numpy.array(columns, dtype=int),
                      numpy.array(devices, dtype=int), numpy.array(terms, dtype=int), numpy.array(signs), conductance)
 
-    def _equations(self, setup, everything, injected, clip):
+    def _equations(self, setup, everything, clip):
         flow, partial, _, _ = self._currents(everything[setup.terminals], clip, full=False)
         size = len(setup.unknown)
-        residual = setup.conductance @ everything - injected
+        residual = setup.conductance @ everything
         numpy.add.at(residual, setup.flow_rows, setup.flow_signs * flow[setup.flow_devices])
         jacobian = setup.conductance[:, :size].copy()
         numpy.add.at(jacobian, (setup.rows, setup.columns), setup.signs * partial[setup.devices, setup.terms])
         return residual, jacobian, flow
 
-    def solve(self, fixed, rename=None, inject=None, start=None, label="operating point"):
-        """Node voltages where every unknown node's currents sum to zero (plus injected currents)."""
+    def solve(self, fixed, rename=None, start=None, label="operating point"):
+        """Node voltages where the currents into every node that is not fixed sum to zero."""
         rename = rename or {}
         key = (tuple(sorted(fixed)), tuple(sorted(rename.items())))
         if key not in self.setups:
@@ -236,12 +234,9 @@ class Solver:
         vdd = self.corner.vdd
         everything = numpy.array([start.get(node, vdd / 2) if start else _guess(node, vdd) for node in setup.unknown]
                                  + [fixed[node] for node in setup.every[size:]])
-        injected = numpy.zeros(size)
-        for node, current in (inject or {}).items():
-            injected[setup.unknown.index(node)] = current
 
         for iteration in range(MAX_ITERATIONS):
-            residual, jacobian, flow = self._equations(setup, everything, injected, clip=True)
+            residual, jacobian, flow = self._equations(setup, everything, clip=True)
             try:
                 step = numpy.linalg.solve(jacobian, -residual)
             except numpy.linalg.LinAlgError:
@@ -259,7 +254,7 @@ class Solver:
         # Check the solution against the grids, which the iterations were allowed to leave; the last
         # step was too small to move a point back inside, so an unclipped pass names the point
         if self.bank.clipped:
-            self._equations(setup, everything, injected, clip=False)
+            self._equations(setup, everything, clip=False)
         scale = max(1e-9, float(numpy.max(numpy.abs(flow))))
         if numpy.max(numpy.abs(residual)) > 1e-6 * scale + 1e-13:
             raise SolveError(f"{self.corner.name}: {label}: currents do not balance "
@@ -385,14 +380,14 @@ def evaluate(table, corner, c1=DEFAULT_C1, c2=DEFAULT_C2, folder=DEFAULT_FOLDER,
     figures = _figures(solver, corner, c1, c2)
     if with_mismatch:
         fits = mismatch_fits or mismatch.load_fits(folder, kit)
-        figures.values["gain_mismatch_pct"] = _gain_mismatch(solver, corner, fits, figures)
+        figures.values["gain_mismatch_pct"] = _gain_mismatch(solver, corner, fits)
     return figures
 
 
-def _phi1(solver, corner, start=None):
+def _phi1(solver, corner):
     fixed = {"vdd": corner.vdd, "vss": 0.0}
     rename = {"in_a": "out_a", "in_b": "out_b"}
-    return solver.solve(fixed, rename, start=start, label="phi1 operating point (inputs shorted to outputs)")
+    return solver.solve(fixed, rename, label="phi1 operating point (inputs shorted to outputs)")
 
 
 def _drive(solver, corner, in_a, in_b, start, label):
@@ -407,26 +402,21 @@ def _figures(solver, corner, c1, c2):
 
     # Small-signal gain and output resistance with the halves driven in opposite directions
     held = dict(short, in_a=trip_a, in_b=trip_b)
-    nodes = solver.nodes({"vdd", "vss"})
-    conductance, capacitance = solver.matrices(held, {}, nodes)
+    nodes, conductance, capacitance, unknown, response = _differential(solver, held)
     place = {node: number for number, node in enumerate(nodes)}
-    unknown = [node for node in nodes if node not in ("in_a", "in_b")]
     inner = [place[node] for node in unknown]
     inputs = [place["in_a"], place["in_b"]]
     drive = numpy.array([1.0, -1.0])
-    g_inner = conductance[numpy.ix_(inner, inner)]
-    response = numpy.linalg.solve(g_inner, -conductance[numpy.ix_(inner, inputs)] @ drive)
     out_a = unknown.index("out_a")
     out_b = unknown.index("out_b")
     gain = -response[out_a]
     test = numpy.zeros(len(unknown))
     test[out_a], test[out_b] = 1.0, -1.0
-    resistance = numpy.linalg.solve(g_inner, test)[out_a]
+    resistance = numpy.linalg.solve(conductance[numpy.ix_(inner, inner)], test)[out_a]
     values["gain"] = gain
     values["gm_us"] = gain / resistance * 1e6
 
-    # Swing asymmetry at plus and minus 18 mV about the trip points
-    # Start from the small-signal response, so Newton needs few steps
+    # Take the swing asymmetry at plus and minus 18 mV, starting Newton from the small-signal response
     start = {node: held[node] + STEP * change for node, change in zip(unknown, response)}
     swung = _drive(solver, corner, trip_a + STEP, trip_b - STEP, start, "phi2 at +18 mV and -18 mV")
     values["shift_mv"] = ((swung["out_a"] - trip_a) + (swung["out_b"] - trip_b)) / 2 * 1e3
@@ -462,9 +452,21 @@ def _figures(solver, corner, c1, c2):
     return Figures(corner.name, values)
 
 
-def _gain_mismatch(solver, corner, fits, figures):
+def _differential(solver, held):
+    """Matrices at the phi2 operating point, and the response of the other nodes to +1 on in_a and -1 on in_b."""
+    nodes = solver.nodes({"vdd", "vss"})
+    conductance, capacitance = solver.matrices(held, {}, nodes)
+    place = {node: number for number, node in enumerate(nodes)}
+    unknown = [node for node in nodes if node not in ("in_a", "in_b")]
+    inner = [place[node] for node in unknown]
+    inputs = [place["in_a"], place["in_b"]]
+    response = numpy.linalg.solve(conductance[numpy.ix_(inner, inner)],
+                                  -conductance[numpy.ix_(inner, inputs)] @ numpy.array([1.0, -1.0]))
+    return nodes, conductance, capacitance, unknown, response
+
+
+def _gain_mismatch(solver, corner, fits):
     """Sigma of the gain difference of the halves in percent, from each half-a device's VT and current factor."""
-    base = figures.values["gain"]
     nominal = _difference(solver, corner)
     cell = solver.cell
     groups = {}
@@ -472,7 +474,7 @@ def _gain_mismatch(solver, corner, fits, figures):
         if device.half == "a":
             groups.setdefault(device.group, []).append(position)
     variance = 0.0
-    for group, members in groups.items():
+    for members in groups.values():
         device = cell.devices[members[0]]
         area = sum(cell.devices[m].width * cell.devices[m].fingers * cell.devices[m].length for m in members)
         sigma_vt, sigma_beta = fits.sigma(device.kind, area)
@@ -497,15 +499,8 @@ def _gain_mismatch(solver, corner, fits, figures):
 def _difference(solver, corner):
     """Gain of half a minus gain of half b, over their mean."""
     short = _phi1(solver, corner)
-    nodes = solver.nodes({"vdd", "vss"})
-    held = _drive(solver, corner, short["out_a"], short["out_b"], short, "phi2 operating point with a shifted device")
-    conductance, _ = solver.matrices(held, {}, nodes)
-    unknown = [node for node in nodes if node not in ("in_a", "in_b")]
-    place = {node: number for number, node in enumerate(nodes)}
-    inner = [place[node] for node in unknown]
-    inputs = [place["in_a"], place["in_b"]]
-    response = numpy.linalg.solve(conductance[numpy.ix_(inner, inner)],
-                                  -conductance[numpy.ix_(inner, inputs)] @ numpy.array([1.0, -1.0]))
+    held = dict(short, in_a=short["out_a"], in_b=short["out_b"])
+    _, _, _, unknown, response = _differential(solver, held)
     gain_a = -response[unknown.index("out_a")]
     gain_b = response[unknown.index("out_b")]
     return 2 * (gain_a - gain_b) / (gain_a + gain_b)

@@ -107,14 +107,12 @@ def read_raw(path, names):
 
 
 def read_columns(path, rows, columns, allow_nan=False):
-    """A whitespace table of numbers, checked for its shape; the first line is skipped when it names vectors."""
+    """A whitespace table of numbers that wrdata wrote, checked for its shape."""
     try:
         text = Path(path).read_text().split("\n")
     except FileNotFoundError:
         raise DeviceError(f"{path}: ngspice wrote no data") from None
     lines = [line for line in text if line.strip()]
-    if lines and not _numeric(lines[0]):
-        lines = lines[1:]
     try:
         data = numpy.array([[float(word) for word in line.split()] for line in lines])
     except ValueError as error:
@@ -125,14 +123,6 @@ def read_columns(path, rows, columns, allow_nan=False):
     if not allow_nan and not numpy.all(numpy.isfinite(data)):
         raise DeviceError(f"{path}: a value is not finite")
     return data
-
-
-def _numeric(line):
-    try:
-        float(line.split()[0])
-        return True
-    except (ValueError, IndexError):
-        return False
 
 
 def build_table(kind_name, process, temperature, folder, work, kit="sky130A"):
