@@ -177,3 +177,15 @@ def test_undrawn_topology_fails(layers, case, words):
         amplifier_pair.layout(sizes_module.load(path), layers)
     print(f"error: {caught.value}")
     assert str(caught.value).startswith(f"{path}: {words}: the layout draws only")
+
+
+def test_output_track_among_gate_inputs_is_refused():
+    rows = amplifier_pair.floorplan(sizes_module.load(SIZES_FILES["committed"]))
+    for row in rows:
+        amplifier_pair.inputs_only(row)
+        print(f"row {row.name}: gate zone holds {', '.join(track.net for track in row.gate_zone.tracks)}")
+
+    # Give the nmos row's load its gate track back, as the cell was routed before
+    rows[0].gate_zone.want("out_a")
+    with pytest.raises(LayoutError, match="row n: out_a would need a track among the gate inputs"):
+        amplifier_pair.inputs_only(rows[0])

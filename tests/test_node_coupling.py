@@ -14,6 +14,10 @@ PAIRS += [("c_in_a_out_b_ff", "c_out_a_in_b_ff")]
 # Least difference that counts, for couplings of almost nothing
 FLOOR_FF = 0.05
 
+# Wiring between the input and output of each half at tt, extracted less schematic, a little above
+# the figure that the reroute reached
+WIRING_IN_OUT_FF = 5.2
+
 
 def test_in_to_out_coupling_matches_device_capacitances(tmp_path):
     found = simulate(CONFIG, ["node_coupling", "amplifier_op"], "tt", tmp_path / "sim",
@@ -42,3 +46,20 @@ def test_extracted_halves_match(tmp_path):
         if abs(a - b) > allowed:
             apart.append(f"{first} {a:.3f} against {second} {b:.3f}")
     assert not apart, "halves differ after extraction: " + "; ".join(apart)
+
+
+def test_extracted_wiring_between_input_and_output(tmp_path):
+    needed = {"node_coupling": ["c_in_out_a_ff", "c_in_out_b_ff"]}
+    schematic = simulate(CONFIG, ["node_coupling"], "tt", tmp_path / "schematic", needed)["node_coupling"]
+    extracted = simulate(CONFIG, ["node_coupling"], "tt", tmp_path / "extracted", needed,
+                         schematic=False)["node_coupling"]
+
+    # Print both halves before judging either
+    wiring = {}
+    for half in ("a", "b"):
+        figure = f"c_in_out_{half}_ff"
+        wiring[half] = extracted[figure] - schematic[figure]
+        print(f"  in_{half} to out_{half}: schematic {schematic[figure]:.2f} fF, extracted {extracted[figure]:.2f} fF, "
+              f"wiring {wiring[half]:.2f} fF (at most {WIRING_IN_OUT_FF} fF)")
+    for half, value in wiring.items():
+        assert value <= WIRING_IN_OUT_FF, f"half {half}: {value:.2f} fF of wiring between input and output"

@@ -37,10 +37,27 @@ STACKED_SLOTS = ("load.nmos", "load.pmos")
 # The topology that the layout draws; any other is netlisted for simulation studies only
 DRAWN = {"topology.header": "each_half", "topology.load_resistor": "none"}
 
-# Layout check: the mirror axis in um, the nets drawn on the axis, and the supply of each channel's dummies
+# Layout check: the mirror axis in um, the nets drawn on the axis, the band about it where they may
+# differ, and the supply of each channel's dummies. The band holds the met3 bias trunk, 0.33 um wide,
+# and stops short of half a, which keeps 0.5 um from the axis.
 AXIS = 0.0
 SHARED_NETS = ("vdd", "vss", "bias", "r[0-9]*")
+SHARED_BAND = 0.2
 SUPPLIES = {"n": "vss", "p": "vdd"}
+
+# Known asymmetries of the bias branch: the nets, the anchor whose overlapping shapes on them the
+# mirror check excepts, and the reason
+ASYMMETRIES = (
+    (("vss", "bias", "r[0-9]*"), "resistor heads",
+     "the resistor is a meander, so its ground strap to the p-tap ring, its joints and the via at its bias end "
+     "lie on one side"),
+    (("vdd", "bias"), "axis island",
+     "the bias device straddles the axis, so with an odd finger count its source and drain stripes reach "
+     "their tracks on opposite sides"),
+)
+
+# Input and output nets that must not cross, each wildcard standing for the half
+CROSSINGS = (("in_*", "out_*"),)
 
 # Devices outside the halves
 HEADER_DEVICE = Device("xh", "header.pmos", "hdr", "bias", "vdd", "vdd")
@@ -82,6 +99,12 @@ TEMPLATE = """\
 {%- endfor %}
 .ends
 """
+
+# Nets whose tracks both halves share, the half's input and output, and its trunks from the devices outward
+SHARED = ("vdd", "vss", "bias")
+INPUT = "in_a"
+OUTPUT = "out_a"
+TRUNKS = (INPUT, OUTPUT, "hdr_a")
 
 # Floorplan distances in nm
 RING = nm(0.41)
@@ -203,8 +226,21 @@ def floorplan(sizes):
         for group in row.every_group:
             for plan in group.islands:
                 for net in plan.gates:
-                    row.gate_zone.want(net)
+                    if not (group in row.groups and net in plan.strips):
+                        row.gate_zone.want(net)
+
+        # Put the half's own nets next to the row, so that the supplies lie between them and the next row
+        row.sd_zone.tracks.sort(key=lambda track: track.net in SHARED)
+        inputs_only(row)
     return rows
+
+
+def inputs_only(row):
+    """Refuse a gate zone that holds a track of the row's own stripes, because the input straps would cross it."""
+    outputs = {net for group in row.groups for plan in group.islands for net in plan.strips} - set(SHARED)
+    crossed = [track.net for track in row.gate_zone.tracks if track.net in outputs]
+    if crossed:
+        raise LayoutError(f"row {row.name}: {', '.join(crossed)} would need a track among the gate inputs")
 
 
 def schematic_devices(sizes):
@@ -295,6 +331,7 @@ class Plan:
     axis_islands: list = None
     device_left: int = 0
     ntap_sides: dict = None
+    ntap_left: int = 0
     ptap_sides: dict = None
     resistor_nodes: list = None
 
@@ -338,15 +375,26 @@ def _zones(plan):
     return [zone for row in plan.rows for zone in (row.sd_zone, row.gate_zone)]
 
 
+def _tracks_of(plan, net):
+    return [track for zone in _zones(plan) for track in zone.tracks if track.net == net]
+
+
 def _trunk_nets(plan):
-    """The nets of half a that lie on more than one track, each with its trunk's x."""
-    zones = _zones(plan)
-    x = plan.device_left - TRUNK_CLEAR
+    """The nets of half a that lie on more than one track, each with its trunk's x, outside the n-tap ring.
+
+    A vss shield stands between the input trunk and the next one, because both run up between the
+    gate zones of the nmos and pmos rows.
+    """
+    x = min(plan.device_left, plan.ntap_left) - TRUNK_CLEAR
     found = []
-    for net in ("out_a", "in_a", "hdr_a"):
-        if len([track for zone in zones for track in zone.tracks if track.net == net]) >= 2:
-            found.append((net, x))
+    for net in TRUNKS:
+        if len(_tracks_of(plan, net)) < 2:
+            continue
+        if found and found[-1][0] == INPUT:
+            found.append(("vss", x))
             x -= routing.TRUNK_PITCH
+        found.append((net, x))
+        x -= routing.TRUNK_PITCH
     return found
 
 
@@ -378,7 +426,7 @@ def place(sizes, layout, layers):
             right = left - GROUP_GAP
         islands = []
         for group in row.groups:
-            islands += placer.draw_group(half, group, right - group.width, y, row.flip)
+            islands += placer.draw_group(half, group, right - group.width, y, row.flip, (OUTPUT,))
             right -= group.width + GROUP_GAP
         plan.half_islands.append(islands)
         plan.axis_islands.append(axis)
@@ -394,6 +442,7 @@ def place(sizes, layout, layers):
     ntap = db.Box(well_left - WELL_TAP_CLEAR - RING, plan.ntap_bottom, -(well_left - WELL_TAP_CLEAR - RING),
                   plan.ntap_top)
     plan.ntap_sides = primitives.tap_ring(main, "n", ntap, RING)
+    plan.ntap_left = ntap.left
     primitives.tap(main, "n", db.Box(plan.ntap_sides["left"].right, plan.well_tie, plan.ntap_sides["right"].left,
                                      plan.well_tie + RING))
     nwell = ntap.enlarged(RING_WELL, RING_WELL)
@@ -433,18 +482,34 @@ def route(plan):
     main, half = plan.main, plan.half
     zones = _zones(plan)
 
-    # Join the stripes and gate pads to their tracks
+    # Join the stripes and gate pads to their tracks, and a diode's gates straight to its own drain
     for row, islands, axis in zip(plan.rows, plan.half_islands, plan.axis_islands):
         for group, canvas in ((islands, half), (axis, main)):
             for island in group:
                 for terminal in island.strips:
                     routing.reach(canvas, terminal, row.sd_zone.find(terminal.net))
+                strips = island.strips if canvas is half else []
                 for terminal in island.gates:
-                    routing.reach(canvas, terminal, row.gate_zone.find(terminal.net))
+                    own = [strip for strip in strips if strip.net == terminal.net]
+                    if own:
+                        routing.join(canvas, terminal, own)
+                    else:
+                        routing.reach(canvas, terminal, row.gate_zone.find(terminal.net))
 
     # Run a met3 trunk for each net of half a that lies on more than one track
-    for net, x in _trunk_nets(plan):
-        routing.trunk(half, x, [track for zone in zones for track in zone.tracks if track.net == net])
+    trunks = _trunk_nets(plan)
+    for net, x in trunks:
+        if net not in SHARED:
+            routing.trunk(half, x, _tracks_of(plan, net))
+
+    # Shield the input trunk from its neighbour, tied down to the substrate tie that it crosses
+    for net, x in trunks:
+        if net in SHARED:
+            ys = [track.y for track in _tracks_of(plan, INPUT)]
+            tie = plan.substrate_tie + RING // 2
+            routing.shield(half, x, min(ys), max(ys))
+            primitives.via1(half, x, tie)
+            primitives.via2(half, x, tie)
 
     # Run the bias trunk up the axis
     bias_tracks = [track for zone in zones for track in zone.tracks if track.net == "bias"]
@@ -462,7 +527,7 @@ def route(plan):
     # Keep the two halves' nets apart at the axis
     for zone in zones:
         for track in zone.tracks:
-            if track.net not in ("vdd", "vss", "bias") and max(track.xs) + routing.TRACK_END > -TRACK_SPACE // 2:
+            if track.net not in SHARED and max(track.xs) + routing.TRACK_END > -TRACK_SPACE // 2:
                 raise LayoutError(f"track {track.net} of zone {zone.name} reaches its mirror image at the axis")
 
     # Draw the resistor's track in half a too, so that both outputs see the same bias wire below them

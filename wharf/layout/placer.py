@@ -96,12 +96,12 @@ def dummies(group, table):
     return found
 
 
-def draw_group(canvas, group, x, y, flip):
+def draw_group(canvas, group, x, y, flip, short_nets=()):
     """Draw a group from its left edge x; y is the gate-side diffusion edge."""
     drawn = []
     for plan in group.islands:
         island = primitives.mos_island(canvas, group.finger_width, nm(group.mos.l), plan.strips, plan.gates,
-                                       plan.dummy_left, plan.dummy_right, x, y, flip, plan.dummy_net)
+                                       plan.dummy_left, plan.dummy_right, x, y, flip, plan.dummy_net, short_nets)
         real = iter(plan.devices)
         for channel in island.channels:
             if not channel.dummy:

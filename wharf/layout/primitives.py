@@ -32,6 +32,7 @@ CONTACT_PITCH = nm(tech.LICON_1 + tech.LICON_2)
 MCON_PITCH = nm(tech.CT_1 + tech.CT_2)
 STRIPE = nm(tech.VIA_1A + 2 * tech.VIA_4A)
 GATE_PAD_LI = CONTACT + 2 * nm(tech.LI_5)
+SHORT_MCONS = 2
 
 # Via pads in nm
 VIA = nm(tech.VIA_1A)
@@ -137,12 +138,13 @@ def island_width(fingers, length):
 
 
 def mos_island(canvas, finger_width, length, strips, gates, dummy_left=False, dummy_right=False,
-               x=0, y=0, flip=False, dummy_net=None):
+               x=0, y=0, flip=False, dummy_net=None, short_nets=()):
     """Draw one diffusion island of fingers, without implants; sizes in nm.
 
     strips are the nets of the source and drain stripes, gates those of the fingers between them. A
     dummy gets a new outer stripe on dummy_net (the end stripe's net if None), tied to its gate in li1.
     x is the left diffusion edge, y the diffusion edge on the gate side; gates face +y, or -y with flip.
+    A stripe on one of short_nets has met1 only over its first SHORT_MCONS contacts from the far side.
     """
     if len(strips) != len(gates) + 1:
         raise ValueError(f"{len(gates)} gates need {len(gates) + 1} stripes, not {len(strips)}")
@@ -167,16 +169,18 @@ def mos_island(canvas, finger_width, length, strips, gates, dummy_left=False, du
     li_high = contact_rows[-1] + CONTACT + nm(tech.LI_5)
     mcon_rows = _spread(li_low, li_high, CONTACT, MCON_PITCH)
     stripe_low = mcon_rows[0] - nm(tech.M1_5)
-    stripe_high = mcon_rows[-1] + CONTACT + nm(tech.M1_5)
     centres = [DIFF_END - SD_GAP // 2 + k * pitch for k in range(fingers + 1)]
     stripe_terminals = []
     for centre, net in zip(centres, strips):
         for row in contact_rows:
             local.rect("licon1", centre - CONTACT // 2, row, centre + CONTACT // 2, row + CONTACT)
         local.rect("li1", centre - CONTACT // 2, li_low, centre + CONTACT // 2, li_high)
-        for row in mcon_rows:
+        # Keep met1 of a short stripe off the gates, and let its li1 carry the current along the finger
+        rows = mcon_rows[:SHORT_MCONS] if net in short_nets else mcon_rows
+        for row in rows:
             local.rect("mcon", centre - CONTACT // 2, row, centre + CONTACT // 2, row + CONTACT)
-        stripe = local.rect("met1", centre - STRIPE // 2, stripe_low, centre + STRIPE // 2, stripe_high)
+        top = rows[-1] + CONTACT + nm(tech.M1_5)
+        stripe = local.rect("met1", centre - STRIPE // 2, stripe_low, centre + STRIPE // 2, top)
         stripe_terminals.append(Terminal(net, stripe.transformed(trans), -1 if not flip else 1))
 
     # Draw the gates and their contacts

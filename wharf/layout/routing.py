@@ -66,6 +66,14 @@ def reach(canvas, terminal, track):
     track.xs.append(-abs(x))
 
 
+def join(canvas, gate, drains):
+    """Join a gate pad in met1 to the nearest of its own drain stripes, on the gate side of the row."""
+    pad = gate.box
+    stripe = min(drains, key=lambda drain: abs(drain.box.center().x - pad.center().x)).box
+    canvas.rect("met1", stripe.left, min(stripe.bottom, pad.bottom), stripe.right, max(stripe.top, pad.top))
+    canvas.rect("met1", min(stripe.left, pad.left), pad.bottom, max(stripe.right, pad.right), pad.top)
+
+
 def trunk(canvas, x, tracks):
     """Run a met3 trunk at x over tracks and land it on each with a via2."""
     ys = [track.y for track in tracks]
@@ -74,6 +82,12 @@ def trunk(canvas, x, tracks):
         track.xs.append(x)
     extent = primitives.VIA2 // 2 + nm(tech.VIA2_5)
     canvas.rect("met3", x - TRUNK // 2, min(ys) - extent, x + TRUNK // 2, max(ys) + extent)
+
+
+def shield(canvas, x, low, high):
+    """Run a met3 supply line at x from y low to y high, as long as a trunk over tracks there."""
+    extent = primitives.VIA2 // 2 + nm(tech.VIA2_5)
+    canvas.rect("met3", x - TRUNK // 2, low - extent, x + TRUNK // 2, high + extent)
 
 
 def draw_tracks(canvas, tracks):
