@@ -1,5 +1,7 @@
 """Layout check tests"""
 
+import dataclasses
+import random
 import struct
 import types
 from pathlib import Path
@@ -9,12 +11,15 @@ import pytest
 
 from wharf import cells, cli, sizes
 from wharf.cells import amplifier_pair
-from wharf.layout import check, tech
+from wharf.layout import check, primitives, tech
+from wharf.layout.primitives import nm
 
 ROOT = Path(__file__).resolve().parents[1]
 SIZES = ROOT / "targets/comparator_1v2.sizes.toml"
 STEP = 5
-TOY_RULES = check.Rules(0.0, ("vss", "vdd"), {"n": "vss", "p": "vdd"})
+TOY_BAND = 500
+TOY_RULES = check.Rules(axis=0.0, shared_nets=("vss", "vdd"), supplies={"n": "vss", "p": "vdd"}, band=TOY_BAND / 1000,
+                        asymmetries=(), crossings=(("in_*", "out_*"),))
 
 
 @pytest.fixture(scope="module")
@@ -23,9 +28,13 @@ def layers():
 
 
 @pytest.fixture(scope="module")
-def drawn(layers, tmp_path_factory):
+def built(layers):
+    return cells.module(amplifier_pair.NAME).layout(sizes.load(SIZES), layers)
+
+
+@pytest.fixture(scope="module")
+def drawn(built, tmp_path_factory):
     path = tmp_path_factory.mktemp("drawn") / f"{amplifier_pair.NAME}.gds"
-    built = cells.module(amplifier_pair.NAME).layout(sizes.load(SIZES), layers)
     built.layout.write(str(path))
     print(f"drew {path}")
     return path
@@ -168,18 +177,174 @@ def test_toy_asymmetry_is_found(layers, side, fault):
                                                                              for each in (box, _mirror(box)))
 
 
-def test_toy_shared_net_and_labels_are_excepted(layers):
-    print("checking the toy with a longer vss tie and a label on one side")
+def test_toy_labels_are_excepted_and_supplies_mirror(layers):
+    print("checking the toy with a label on one side")
     toy = Toy(layers)
-    toy.box("li1", db.Box(-1700, -1665, -1465, -1500))
     toy.label("met1.label", "vss", -4000, 0)
     assert toy.check().findings == []
+
+    # The vss tie lies outside the band, so it must mirror like any other shape
+    print("checking the toy with a longer vss tie on one side")
+    toy = Toy(layers)
+    toy.box("li1", db.Box(-1700, -1665, -1465, -1500))
+    result = toy.check()
+    assert [(finding.kind, finding.layer) for finding in result.findings] == [("mirror", "li1")] * 2
+    assert result.findings[0].box == _um(db.Box(-1700, -1665, -1465, -1500))
+    assert result.findings[0].text == "shape on vss has no mirror image about x = 0 um"
+    assert result.findings[1].text == "no shape mirrors the one on vss at (-1.583, -1.583) um"
 
     print("checking the toy with a longer gate pad, which is not on a shared net")
     toy = Toy(layers)
     toy.box("li1", db.Box(-400, -880, -165, -550))
     result = toy.check()
     assert [(finding.kind, finding.layer) for finding in result.findings] == [("mirror", "li1")] * 2
+
+
+# Shared nets near the axis
+
+def _strips(toy, nets):
+    """Symmetric met1 strips across the axis below the nmos island, one for each net, labelled left."""
+    for net, bottom in zip(nets, (-3200, -2800)):
+        toy.box("met1", db.Box(-3000, bottom, 3000, bottom + 100))
+        toy.label("met1.label", net, -2500, bottom + 50)
+
+
+@pytest.mark.parametrize("left, expected", [
+    (-TOY_BAND, []),
+    (-TOY_BAND - STEP, [db.Box(-TOY_BAND - STEP, -3100, -TOY_BAND, -3000)]),
+])
+def test_toy_shared_net_band(layers, left, expected):
+    print(f"checking the toy with a vss bump from x = {left} nm, band {TOY_BAND} nm")
+    toy = Toy(layers)
+    _strips(toy, ["vss"])
+    toy.box("met1", db.Box(left, -3100, left + 100, -3000))
+    result = toy.check()
+    assert sorted(str(finding.box) for finding in result.findings) == sorted(
+        str(_um(each)) for box in expected for each in (box, _mirror(box)))
+
+
+def test_toy_short_in_band_is_found(layers):
+    print("checking the toy with in_n shorted to vss inside the band")
+    toy = Toy(layers)
+    _strips(toy, ["vss", "in_n"])
+    short = db.Box(-300, -3100, -200, -2800)
+    toy.box("met1", short)
+    result = toy.check()
+    assert sorted(str(finding.box) for finding in result.findings) == sorted(str(_um(each))
+                                                                             for each in (short, _mirror(short)))
+    assert "on in_n,vss" in result.findings[0].text
+
+
+# Known asymmetries
+
+RESISTOR_STRAP = check.Asymmetry(("vss",), "resistor heads", "the toy's resistor is tied to vss on the left")
+AXIS_REACH = check.Asymmetry(("vss",), "axis island", "the toy's left nmos dummy reaches down on the left")
+
+
+def _asymmetric(*asymmetries):
+    return dataclasses.replace(TOY_RULES, asymmetries=asymmetries)
+
+
+@pytest.mark.parametrize("right, net, found", [
+    (-2000 + STEP, "vss", False),
+    (-2000, "vss", True),
+    (-1800, "in_n", True),
+])
+def test_toy_resistor_strap(layers, right, net, found):
+    print(f"checking the toy with a met1 strap on {net} that ends at x = {right} nm, the head beginning at -2000 nm")
+    toy = Toy(layers)
+    strap = db.Box(-5500, -4400, right, -4250)
+    toy.box("met1", strap)
+    toy.label("met1.label", net, -5000, -4325)
+    result = toy.check(_asymmetric(RESISTOR_STRAP))
+    expected = [strap, _mirror(strap)] if found else []
+    assert sorted(str(finding.box) for finding in result.findings) == sorted(str(_um(each)) for each in expected)
+
+
+def test_toy_short_is_reported_at_the_short(layers):
+    print("checking the toy with its resistor strap shorted to in_n away from the strap")
+    toy = Toy(layers)
+    toy.box("met1", db.Box(-5500, -4400, -1800, -4250))
+    toy.label("met1.label", "vss", -5000, -4325)
+    toy.box("met1", db.Box(-3000, -4000, 3000, -3900))
+    toy.label("met1.label", "in_n", 2500, -3950)
+    short = db.Box(-2600, -4250, -2500, -4000)
+    toy.box("met1", short)
+    result = toy.check(_asymmetric(RESISTOR_STRAP))
+    assert sorted(str(finding.box) for finding in result.findings) == sorted(str(_um(each))
+                                                                             for each in (short, _mirror(short)))
+    assert result.findings[0].text == "shape on in_n,vss has no mirror image about x = 0 um"
+
+
+@pytest.mark.parametrize("top, net, found", [
+    (-2000 + STEP, "vss", False),
+    (-2000, "vss", True),
+    (-2000 + STEP, "in_n", True),
+])
+def test_toy_axis_island_reach(layers, top, net, found):
+    print(f"checking the toy with a met1 reach on {net} up to y = {top} nm, the island beginning at -2000 nm")
+    toy = Toy(layers)
+    reach = db.Box(-1465, -2600, -1135, top)
+    toy.box("met1", reach)
+    toy.box("via", db.Box(-1375, -2550, -1225, -2400))
+    toy.label("met1.label", net, -1300, -2300)
+    result = toy.check(_asymmetric(AXIS_REACH))
+    assert {finding.kind for finding in result.findings} <= {"mirror"}
+    assert bool(result.findings) == found
+    if found:
+        assert {finding.layer for finding in result.findings} == {"met1", "via"}
+
+
+def test_toy_asymmetry_needs_its_anchor(layers):
+    print("checking the toy with a vss strap clear of the resistor, listed under the axis island")
+    toy = Toy(layers)
+    toy.box("met1", db.Box(-5500, -4400, -1800, -4250))
+    toy.label("met1.label", "vss", -5000, -4325)
+    result = toy.check(_asymmetric(AXIS_REACH))
+    assert [finding.layer for finding in result.findings] == ["met1"] * 2
+
+
+# Crossings
+
+@pytest.mark.parametrize("bottom, net, found", [
+    (-550 - STEP, "out_n", True),
+    (-550, "out_n", False),
+    (-550 - STEP, "out_p", False),
+    (-550 - STEP, "in_n", False),
+])
+def test_toy_crossing(layers, bottom, net, found):
+    print(f"checking the toy with a met1 {net} strip from y = {bottom} nm over the in_n gate pad, whose top is -550 nm")
+    toy = Toy(layers)
+    toy.pair("met1", db.Box(-1000, bottom, 0, bottom + 100))
+    toy.label("met1.label", net, -600, bottom + 50)
+    result = toy.check()
+    crossings = [finding for finding in result.findings if finding.kind == "crossing"]
+    assert [finding.kind for finding in result.findings] == ["crossing"] * len(crossings)
+    if found:
+        assert [(finding.layer, finding.box, finding.text) for finding in crossings] == [
+            ("li1/met1", _um(db.Box(-165, -550 - STEP, 165, -550)), f"in_n on li1 crosses {net} on met1")]
+    else:
+        assert crossings == []
+
+
+def test_toy_crossing_of_poly_is_the_device(layers):
+    print("checking the toy with an out_n met1 strip over the in_n gate finger, below its li1 pad")
+    toy = Toy(layers)
+    toy.pair("met1", db.Box(-300, -960, 0, -900))
+    toy.label("met1.label", "out_n", -200, -930)
+    assert toy.check().findings == []
+
+
+@pytest.mark.parametrize("inputs, outputs, same", [
+    (["in_a"], ["out_a"], True),
+    (["in_a"], ["out_b"], False),
+    (["in_b"], ["out_b", "vss"], False),
+    (["in_a"], ["out_a", "out_b"], False),
+    (["vss"], ["out_a"], False),
+])
+def test_crossing_pairs_halves(inputs, outputs, same):
+    print(f"pairing {inputs} with {outputs}")
+    assert check._same_half("in_*", "out_*", inputs, outputs) == same
 
 
 @pytest.mark.parametrize("cut, expected", [
@@ -201,6 +366,18 @@ def test_toy_ring_gaps_are_found(layers, cut, expected):
     assert [finding.kind for finding in result.findings] == ["ring"] * len(expected)
     for (layer, words), (found_layer, text) in zip(sorted(expected), found):
         assert layer == found_layer and words in text
+
+
+def test_toy_gap_in_one_ring_side_is_found(layers):
+    print("checking the toy with a piece of the left side of its p-tap ring removed")
+    toy = Toy(layers)
+    gap = db.Box(-6000, -3000, -5500, -3000 + STEP)
+    toy.cut("tap", gap)
+    result = toy.check()
+    rings = [finding for finding in result.findings if finding.kind == "ring"]
+    assert sorted(finding.layer for finding in rings) == ["diff", "diff", "poly.res"]
+    assert all("p-tap" in finding.text for finding in rings)
+    assert any(finding.kind == "mirror" and finding.box == _um(gap) for finding in result.findings)
 
 
 def _dummies(result):
@@ -310,21 +487,61 @@ def test_cell_not_registered(layers, tmp_path):
     assert str(cells.REGISTER) in str(caught.value) and "no cell 'nokit_latch'" in str(caught.value)
 
 
+def _module(**changes):
+    """A cell module with valid check rules, changed or deleted (None) as given."""
+    rules = dict(AXIS=0.0, SHARED_NETS=("vss",), SHARED_BAND=0.2, SUPPLIES={"n": "vss", "p": "vdd"},
+                 ASYMMETRIES=((("vss",), "resistor heads", "tied on one side"),), CROSSINGS=(("in_*", "out_*"),))
+    rules.update(changes)
+    return types.SimpleNamespace(__name__="wharf.cells.nokit_latch", __file__="nokit_latch.py",
+                                 **{name: value for name, value in rules.items() if value is not None})
+
+
+def _rules_error(module):
+    with pytest.raises(check.CheckError) as caught:
+        check.rules_of(module)
+    print(f"error: {caught.value}")
+    return str(caught.value)
+
+
+def test_cell_module_rules_are_read():
+    rules = check.rules_of(_module())
+    assert rules.band == 0.2 and rules.crossings == (("in_*", "out_*"),)
+    assert rules.asymmetries == (check.Asymmetry(("vss",), "resistor heads", "tied on one side"),)
+    drawn = check.rules_of(amplifier_pair)
+    print(f"amplifier_pair: band {drawn.band} um, {len(drawn.asymmetries)} known asymmetries, "
+          f"crossings {drawn.crossings}")
+    assert all(asymmetry.reason for asymmetry in drawn.asymmetries)
+
+
 def test_cell_module_without_rules():
     module = types.SimpleNamespace(__name__="wharf.cells.nokit_latch", __file__="nokit_latch.py", AXIS=0.0)
-    with pytest.raises(check.CheckError) as caught:
-        check.rules_of(module)
-    print(f"error: {caught.value}")
-    assert str(caught.value) == "nokit_latch.py: no SHARED_NETS, SUPPLIES for the layout check"
+    assert _rules_error(module) == ("nokit_latch.py: no SHARED_NETS, SHARED_BAND, SUPPLIES, ASYMMETRIES, CROSSINGS "
+                                    "for the layout check")
 
 
-def test_cell_module_with_bad_supplies():
-    module = types.SimpleNamespace(__name__="wharf.cells.nokit_latch", __file__="nokit_latch.py", AXIS=0.0,
-                                   SHARED_NETS=("vss",), SUPPLIES={"n": "vss"})
-    with pytest.raises(check.CheckError) as caught:
-        check.rules_of(module)
-    print(f"error: {caught.value}")
-    assert str(caught.value).startswith("nokit_latch.py: SUPPLIES must name the net of both")
+@pytest.mark.parametrize("name", check.RULE_NAMES)
+def test_cell_module_without_one_rule(name):
+    assert _rules_error(_module(**{name: None})) == f"nokit_latch.py: no {name} for the layout check"
+
+
+@pytest.mark.parametrize("name, value, words", [
+    ("SUPPLIES", {"n": "vss"}, "SUPPLIES must name the net of both"),
+    ("SHARED_BAND", 0, "SHARED_BAND must be a positive number in um"),
+    ("SHARED_BAND", -0.2, "SHARED_BAND must be a positive number in um"),
+    ("SHARED_BAND", "0.2", "SHARED_BAND must be a positive number in um"),
+    ("SHARED_BAND", True, "SHARED_BAND must be a positive number in um"),
+    ("SHARED_BAND", float("nan"), "SHARED_BAND must be a positive number in um"),
+    ("ASYMMETRIES", "vss", "ASYMMETRIES must be a tuple of (net patterns, anchor, reason)"),
+    ("ASYMMETRIES", (("vss", "resistor heads", "tied on one side"),), "ASYMMETRIES entry 1 must be"),
+    ("ASYMMETRIES", ((("vss",), "nokit heads", "tied on one side"),), "ASYMMETRIES entry 1 must be"),
+    ("ASYMMETRIES", ((("vss",), "resistor heads", ""),), "ASYMMETRIES entry 1 must be"),
+    ("ASYMMETRIES", ((("vss",), "axis island"),), "ASYMMETRIES entry 1 must be"),
+    ("CROSSINGS", ("in_*", "out_*"), "CROSSINGS must be a tuple of (input pattern, output pattern) pairs"),
+    ("CROSSINGS", (("in_*",),), "CROSSINGS must be a tuple of (input pattern, output pattern) pairs"),
+    ("CROSSINGS", (("in_*", 3),), "CROSSINGS must be a tuple of (input pattern, output pattern) pairs"),
+])
+def test_cell_module_with_garbled_rule(name, value, words):
+    assert _rules_error(_module(**{name: value})).startswith(f"nokit_latch.py: {words}")
 
 
 # Drawn cell
@@ -367,7 +584,7 @@ def _movable_shape(layout, cell, layers, before):
     for name in ("met2", "met1"):
         index = layout.layer(*layers[name])
         shapes = list(cell.shapes(index).each())
-        busy = [finding.box for finding in before.findings if finding.layer == name]
+        busy = [finding.box for finding in before.findings if name in finding.layer.split("/")]
         for shape in shapes:
             box = shape.bbox()
             if box.right >= axis or not (nets.name_at(name, box.center()) or "").endswith("_a"):
@@ -420,6 +637,234 @@ def test_ring_gap_is_found(drawn, layers, tmp_path):
     assert found and {finding.kind for finding in found} == {"ring"}
     assert any(finding.box == chosen["island"] and "p-tap" in finding.text for finding in found)
     assert any(finding.layer == "poly.res" for finding in found)
+
+
+def _drawn_shapes(layout, cell, layers, name):
+    return [shape.bbox() for shape in cell.shapes(layout.layer(*layers[name])).each()]
+
+
+def _delete(layout, cell, layers, name, boxes):
+    shapes = cell.shapes(layout.layer(*layers[name]))
+    doomed = [shape for shape in shapes.each() if shape.bbox() in boxes]
+    for shape in doomed:
+        shapes.erase(shape)
+    return len(doomed)
+
+
+def _found_at(found, layer, box, axis):
+    """Whether new mirror findings lie at a box and at its mirror image."""
+    return all(any(finding.kind == "mirror" and finding.layer == layer and finding.box.overlaps(_um(place))
+                   for finding in found) for place in (box, _mirror(box, axis)))
+
+
+def test_supply_open_in_one_half_is_found(built, drawn, layers, tmp_path):
+    before = check.check(drawn, amplifier_pair.NAME)
+    chosen = {}
+
+    def edit(layout, cell):
+        # Find the met1 over the source stripe of half a's load pmos, the vdd column nearest its gate
+        gate = built.devices["xa_lp"][0]
+        island = _region(layout, cell, layers, "diff").merged().interacting(db.Region(gate))
+        nets = check.Nets(layout, cell, layers)
+        column = [box for box in _drawn_shapes(layout, cell, layers, "met1")
+                  if not (db.Region(box) & island).is_empty() and nets.name_at("met1", box.center()) == "vdd"]
+        x = min((box.center().x for box in column), key=lambda each: abs(each - gate.center().x))
+        column = db.Region([box for box in column if box.center().x == x])
+
+        # Take out the vias that join it to the vdd track
+        vias = [box for box in _drawn_shapes(layout, cell, layers, "via") if not (db.Region(box) & column).is_empty()]
+        print(f"removing {len(vias)} vias of the load pmos source stripe at x = {x * layout.dbu:.3f} um")
+        assert vias and _delete(layout, cell, layers, "via", vias) == len(vias)
+        stripe = max(column.each(), key=lambda polygon: polygon.bbox().height()).bbox()
+        chosen.update(vias=vias, stripe=stripe, axis=_axis(layout))
+
+    result = _perturb(drawn, tmp_path, edit)
+    layout, cell = check.read(tmp_path / "perturbed.gds", amplifier_pair.NAME)
+    left_on = check.Nets(layout, cell, layers).name_at("met1", chosen["stripe"].center())
+    print(f"the source stripe is now on {left_on or 'an unnamed net'}")
+    assert left_on != "vdd"
+    found = _new(before, result)
+    assert all(_found_at(found, "via", via, chosen["axis"]) for via in chosen["vias"])
+
+
+def test_deleted_met1_shapes_of_half_a_are_found(drawn, layers, tmp_path):
+    before = check.check(drawn, amplifier_pair.NAME)
+    layout, cell = check.read(drawn, amplifier_pair.NAME)
+    axis = _axis(layout)
+    nets = check.Nets(layout, cell, layers)
+    known = db.Region()
+    for asymmetry, outline in check.known_outlines(layout, cell, layers, nets, check.rules_of(amplifier_pair),
+                                                   check.drawn_layers(layout, cell, layers)):
+        known += outline
+
+    # Draw single met1 shapes of half a whose removal shows, clear of the known asymmetries
+    every = db.Region(_drawn_shapes(layout, cell, layers, "met1"))
+    every.merged_semantics = False
+    shapes = sorted(box for box in _drawn_shapes(layout, cell, layers, "met1") if box.right < axis)
+    random.Random(14).shuffle(shapes)
+    chosen = []
+    for box in shapes:
+        others = every.interacting(db.Region(box))
+        others.merged_semantics = False
+        bare = db.Region(box) - db.Region([polygon for polygon in others.each() if polygon.bbox() != box])
+        if not bare.is_empty() and (bare & known).is_empty():
+            chosen.append((box, bare))
+        if len(chosen) == 20:
+            break
+    print(f"deleting {len(chosen)} of {len(shapes)} met1 shapes of half a, one at a time")
+
+    missed = []
+    for number, (box, bare) in enumerate(chosen, start=1):
+        def edit(layout, cell, box=box):
+            assert _delete(layout, cell, layers, "met1", [box]) == 1
+
+        found = [finding for finding in _perturb(drawn, tmp_path, edit).findings if finding not in before.findings]
+        hit = _found_at(found, "met1", bare.bbox(), axis)
+        print(f"  {number:2}: met1 at {_um(box)}: {'found' if hit else 'MISSED'}")
+        if not hit:
+            missed.append(box)
+    assert missed == []
+
+
+def _bridge(layout, cell, layers, nets, one, other):
+    """The shortest straight bridge of one stripe width, in met2 or met1, that joins two nets and no other."""
+    found = []
+    for name in ("met2", "met1"):
+        ends = [nets.shapes(name, lambda names, net=net: names == [net]).merged() for net in (one, other)]
+        others = _region(layout, cell, layers, name).merged() - ends[0] - ends[1]
+        for first in ends[0].each():
+            for second in ends[1].each():
+                low, high = sorted((first.bbox(), second.bbox()), key=lambda box: box.bottom)
+                left = max(low.left, high.left)
+                if min(low.right, high.right) - left < primitives.STRIPE or low.top >= high.bottom:
+                    continue
+                bridge = db.Box(left, low.top - STEP, left + primitives.STRIPE, high.bottom + STEP)
+                if bridge.right < _axis(layout) and others.interacting(db.Region(bridge)).is_empty():
+                    found.append((bridge.height(), name, bridge))
+    if not found:
+        pytest.fail(f"no straight met1 or met2 bridge joins {one} to {other} alone")
+    return min(found)[1:]
+
+
+def test_short_to_supply_is_reported_at_the_short(drawn, layers, tmp_path):
+    before = check.check(drawn, amplifier_pair.NAME)
+    chosen = {}
+
+    def edit(layout, cell):
+        name, bridge = _bridge(layout, cell, layers, check.Nets(layout, cell, layers), "out_a", "vss")
+        print(f"shorting out_a to vss with {name} at {_um(bridge)}")
+        cell.shapes(layout.layer(*layers[name])).insert(bridge)
+        chosen.update(name=name, bridge=bridge, axis=_axis(layout))
+
+    found = [finding for finding in _new(before, _perturb(drawn, tmp_path, edit)) if finding.kind == "mirror"]
+    name, bridge, axis = chosen["name"], chosen["bridge"], chosen["axis"]
+    assert _found_at(found, name, bridge, axis)
+    assert all(finding.box.overlaps(_um(bridge)) or finding.box.overlaps(_um(_mirror(bridge, axis)))
+               for finding in found)
+    assert "on out_a,vss" in found[0].text
+
+
+def _input_strap_across_output(layout, cell, layers):
+    """Drop a met1 strap from half a's lowest input track across its lowest output track, left of the devices."""
+    nets = check.Nets(layout, cell, layers)
+    half = db.Region(db.Box(-10 ** 7, -10 ** 7, _axis(layout), 10 ** 7))
+    tracks = {}
+    for net in ("in_a", "out_a"):
+        found = nets.shapes("met2", lambda names, net=net: names == [net]) & half
+        tracks[net] = min(found.each(), key=lambda polygon: polygon.bbox().center().y).bbox()
+    top, bottom = tracks["in_a"], tracks["out_a"]
+    x = max(top.left, bottom.left) + 500
+    y = top.center().y
+    cell.shapes(layout.layer(*layers["met1"])).insert(db.Box(x - 130, bottom.bottom - 300, x + 130, y + 130))
+    cell.shapes(layout.layer(*layers["via"])).insert(db.Box(x - 75, y - 75, x + 75, y + 75))
+    print(f"  in_a strap at x = {x * layout.dbu:.3f} um from y = {y * layout.dbu:.3f} um across out_a at "
+          f"y = {bottom.center().y * layout.dbu:.3f} um")
+
+
+def test_input_strap_across_output_track_is_found(drawn, layers, tmp_path):
+    result = _perturb(drawn, tmp_path, lambda layout, cell: _input_strap_across_output(layout, cell, layers))
+    _show(result)
+    crossings = [finding for finding in result.findings if finding.kind == "crossing"]
+    assert crossings, "an input strap across an output track gave no crossing finding"
+    assert all("in_a" in finding.text and "out_a" in finding.text for finding in crossings)
+
+
+@pytest.mark.xfail(strict=True, reason="the resistor's ground strap is a known asymmetry of the bias branch, so the "
+                                       "mirror check excepts it; LVS sees the open resistor")
+def test_deleted_resistor_strap_is_found(drawn, layers, tmp_path):
+    before = check.check(drawn, amplifier_pair.NAME)
+
+    def edit(layout, cell):
+        heads = check.ANCHORS["resistor heads"](check.drawn_layers(layout, cell, layers), _axis(layout))
+        straps = [box for box in _drawn_shapes(layout, cell, layers, "met1")
+                  if not (db.Region(box) & heads).is_empty()]
+        strap = max(straps, key=lambda box: box.width())
+        print(f"deleting the resistor's ground strap at {_um(strap)}")
+        assert _delete(layout, cell, layers, "met1", [strap]) == 1
+
+    assert _new(before, _perturb(drawn, tmp_path, edit))
+
+
+def _tie(layout, cell, layers, select):
+    """The tap strap that runs across the inside of a guard ring, as the drawn box on the tap layer."""
+    implant = _region(layout, cell, layers, select)
+    taps = [box for box in _drawn_shapes(layout, cell, layers, "tap") if implant.interacting(db.Region(box)).count()]
+    low, high = min(box.bottom for box in taps), max(box.top for box in taps)
+    straps = [box for box in taps if box.width() > box.height() and box.bottom > low and box.top < high]
+    return max(straps, key=lambda box: box.width())
+
+
+def _cut_across(layout, cell, layers, gap):
+    for name in ("tap", "licon1", "li1", "mcon", "met1"):
+        _replace(layout, cell, name, _region(layout, cell, layers, name) - db.Region(gap), layers)
+
+
+def test_gap_in_one_ring_side_is_found(drawn, layers, tmp_path):
+    before = check.check(drawn, amplifier_pair.NAME)
+    chosen = {}
+
+    def edit(layout, cell):
+        # Cut the left side of the p-tap ring at the height of the lowest island
+        tie = _tie(layout, cell, layers, "psdm")
+        island = min(_region(layout, cell, layers, "diff").merged().each(), key=lambda each: each.bbox().bottom)
+        y = island.bbox().center().y
+        gap = db.Box(cell.bbox().left, y, tie.left, y + 2 * STEP)
+        print(f"cutting the left side of the p-tap ring at y = {y * layout.dbu:.3f} um")
+        _cut_across(layout, cell, layers, gap)
+
+    found = _new(before, _perturb(drawn, tmp_path, edit))
+    assert any(finding.kind == "ring" and "p-tap" in finding.text for finding in found)
+    assert any(finding.kind == "mirror" and finding.layer == "met1" for finding in found)
+
+
+def _cut_tie(drawn, layers, tmp_path, where):
+    """Check the drawn cell after a 2 um gap is cut through the tap strap above the nmos row."""
+    def edit(layout, cell):
+        tie = _tie(layout, cell, layers, "psdm")
+        centre = _axis(layout) if where == "on the axis" else (tie.left + _axis(layout)) // 2
+        gap = db.Box(centre - nm(1.0), tie.bottom, centre + nm(1.0), tie.top)
+        print(f"cutting a gap {where} through the tap strap at {_um(tie)}, at x = {centre * layout.dbu:.3f} um")
+        _cut_across(layout, cell, layers, gap)
+
+    return _new(check.check(drawn, amplifier_pair.NAME), _perturb(drawn, tmp_path, edit))
+
+
+GAP_MISSED = ("the ring check asks only that every island lies inside a closed ring, and a gap in a tap strap across "
+              "the ring leaves every island inside one")
+
+
+@pytest.mark.parametrize("where", [
+    "in half a",
+    pytest.param("on the axis", marks=pytest.mark.xfail(strict=True, reason=GAP_MISSED + "; a gap on the axis is "
+                                                        "its own mirror image, so no check of wharf sees it")),
+])
+def test_gap_in_tap_strap_is_found(drawn, layers, tmp_path, where):
+    assert _cut_tie(drawn, layers, tmp_path, where)
+
+
+@pytest.mark.xfail(strict=True, reason=GAP_MISSED + "; only the mirror check sees a gap on one side")
+def test_ring_check_sees_gap_in_tap_strap(drawn, layers, tmp_path):
+    assert any(finding.kind == "ring" for finding in _cut_tie(drawn, layers, tmp_path, "in half a"))
 
 
 def test_missing_end_dummy_is_found(drawn, layers, tmp_path):
