@@ -10,7 +10,10 @@ SOURCES := $(wildcard wharf/*.py wharf/cells/*.py wharf/layout/*.py wharf/device
 # Run at most 4 ngspice processes at once, and no more than there are cores
 JOBS ?= $(shell cores=$$(nproc); [ $$cores -gt 4 ] && cores=4; echo $$cores)
 
-.PHONY: all venv tables netlists layouts check-layout signoff test benchmark characterise clean
+# Worker counts of the table build benchmark, which compares them and so ignores JOBS
+BENCHMARK_JOBS ?= 2 8
+
+.PHONY: all venv tables netlists layouts check-layout signoff test benchmark characterise clean distclean
 
 all: signoff
 
@@ -54,12 +57,12 @@ build/study/shared_header/amplifier_pair.spice: study/amplifier/shared_header.si
 
 # The tests simulate the built netlists, extract the built layouts and read the tables
 test: venv tables netlists layouts build/study/shared_header/amplifier_pair.spice
-	$(PYTHON) -m pytest -v -s
+	JOBS='$(JOBS)' $(PYTHON) -m pytest -v -s
 
-# Time the solver against signoff sim, and the table build from nothing on 2 and 8 workers
+# Time the solver against signoff sim, and the table build from nothing on each count of BENCHMARK_JOBS
 benchmark: tables netlists
 	$(PYTHON) study/engine/speed.py
-	$(PYTHON) study/engine/table_build.py --jobs 2 8
+	$(PYTHON) study/engine/table_build.py --jobs $(BENCHMARK_JOBS)
 
 # Run the studies that sign-off leaves out; each takes minutes
 characterise: netlists layouts
@@ -68,5 +71,9 @@ characterise: netlists layouts
 	signoff sim study/clock/delay_chain.toml delay_chain --schematic -j $(JOBS) --out build/study/delay_chain
 	$(PYTHON) study/amplifier/bench_seconds.py
 
+# Keep the device tables, which take minutes to rebuild
 clean:
+	[ ! -d build ] || find build -mindepth 1 -maxdepth 1 ! -name devices -exec rm -rf {} +
+
+distclean:
 	rm -rf build

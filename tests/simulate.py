@@ -4,10 +4,14 @@ import math
 import os
 import re
 import subprocess
+import threading
+import time
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 NGSPICE_ERROR = re.compile(r"\bngspice:|^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted", re.I)
+PROGRESS_SECONDS = 10
+TIMEOUT_SECONDS = 3600
 
 
 class SimulationError(RuntimeError):
@@ -15,7 +19,13 @@ class SimulationError(RuntimeError):
 
 
 def cores():
-    return min(4, len(os.sched_getaffinity(0)))
+    """ngspice runs at once: JOBS from make, else at most 4 and no more than the cores."""
+    text = os.environ.get("JOBS", "").strip()
+    if not text:
+        return min(4, len(os.sched_getaffinity(0)))
+    if not text.isdigit() or int(text) < 1:
+        raise SimulationError(f"JOBS={text!r} in the environment is not a count of ngspice runs (a whole number, 1 or more)")
+    return int(text)
 
 
 def command(config, benches, corner, folder, schematic=True):
@@ -86,14 +96,45 @@ def run(config, benches, corners, folder, at=None, samples=None, schematic=True)
 
     # Catch a missing tool and a hung run as failures of this run
     try:
-        done = subprocess.run(line, cwd=ROOT, capture_output=True, text=True, timeout=3600)
-    except (OSError, subprocess.TimeoutExpired) as error:
+        process = subprocess.Popen(line, cwd=ROOT, stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True)
+    except OSError as error:
         raise SimulationError(f"{where}: {error}") from None
-    output = done.stdout + done.stderr
-    print(output, end="")
-    if done.returncode != 0:
-        raise SimulationError(f"{where}: exit code {done.returncode}\n{output}")
+    printed = {"stdout": [], "stderr": []}
+    readers = [threading.Thread(target=_echo, args=(stream, printed[name]), daemon=True)
+               for name, stream in (("stdout", process.stdout), ("stderr", process.stderr))]
+    for reader in readers:
+        reader.start()
+
+    # Report the runs started while signoff sim is quiet, because it prints only at the end
+    start = time.monotonic()
+    while process.poll() is None:
+        try:
+            process.wait(timeout=PROGRESS_SECONDS)
+        except subprocess.TimeoutExpired:
+            elapsed = time.monotonic() - start
+            if elapsed > TIMEOUT_SECONDS:
+                process.kill()
+                process.wait()
+                raise SimulationError(f"{where}: no result after {elapsed:.0f} s") from None
+            print(f"  signoff sim: {elapsed:.0f} s, bench runs started: {_started(folder)}", flush=True)
+    for reader in readers:
+        reader.join()
+    output = "".join(printed["stdout"]) + "".join(printed["stderr"])
+    if process.returncode != 0:
+        raise SimulationError(f"{where}: exit code {process.returncode}\n{output}")
     return output, where
+
+
+def _echo(stream, lines):
+    for text in stream:
+        lines.append(text)
+        print(text, end="", flush=True)
+    stream.close()
+
+
+def _started(folder):
+    """Run folders that signoff sim has made so far, one for each bench, corner and sample."""
+    return sum(1 for path in Path(folder).glob("spec/*/*") if path.is_dir())
 
 
 SIGMA = re.compile(r"^(?P<low>[-+0-9.eE]+)\.\.(?P<high>[-+0-9.eE]+)\(sigma (?P<sigma>[-+0-9.eE]+)\)$")

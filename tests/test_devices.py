@@ -199,15 +199,30 @@ def test_garbled_raw_file_fails(tmp_path):
         build.read_raw(tmp_path / "missing.raw", ["a"])
 
 
-def test_mismatch_fit_against_forty_separate_runs(tmp_path):
+def test_mismatch_fit_against_forty_separate_runs(tmp_path, monkeypatch):
+    kinds = ("nfet_01v8_lvt", "pfet_01v8_lvt")
+    samples = 40
+    finished = []
+    run_ngspice = build.run_ngspice
+
+    # Count the ngspice runs as they finish, one line for every ten
+    def counted(deck, folder, *arguments, **options):
+        log = run_ngspice(deck, folder, *arguments, **options)
+        finished.append(folder)
+        if len(finished) % 10 == 0:
+            print(f"  {len(finished)} of {len(kinds) * samples} ngspice runs done", flush=True)
+        return log
+
+    monkeypatch.setattr(build, "run_ngspice", counted)
+
     # Compare the fit at W/L = 2/0.5 with 40 runs of one instance, one seed each
     fits = mismatch.load_fits(TABLES)
     width, length = 2.0, 0.5
-    for kind_name in ("nfet_01v8_lvt", "pfet_01v8_lvt"):
+    for kind_name in kinds:
         predicted_vt, _ = fits.sigma(kind_name, width * length)
-        measured_vt, measured_beta = mismatch.sample_run(kind_name, width, length, 40, tmp_path / kind_name)
+        measured_vt, measured_beta = mismatch.sample_run(kind_name, width, length, samples, tmp_path / kind_name)
         ratio = predicted_vt / measured_vt
-        print(f"  {kind_name} {width}/{length}: fit sigma VT {predicted_vt * 1e3:.2f} mV, 40 runs {measured_vt * 1e3:.2f} mV, "
+        print(f"  {kind_name} {width}/{length}: fit sigma VT {predicted_vt * 1e3:.2f} mV, {samples} runs {measured_vt * 1e3:.2f} mV, "
               f"ratio {ratio:.3f}; current factor sigma of the runs {measured_beta * 100:.3f} %")
         assert 0.7 < ratio < 1.4
 

@@ -4,7 +4,7 @@ import re
 
 import pytest
 
-from simulate import SimulationError, figures, simulate
+from simulate import SimulationError, command, figures, simulate
 
 PRINTED = """\
 amplifier tt: trip=0.4825, supply_ua=44.01, gain=12.264, gm_us=479.04, shift_mv=0.614, gain_difference_pct=0
@@ -74,3 +74,18 @@ def test_failed_run_names_command_and_folder(tmp_path):
     print(error.value)
     assert "signoff sim signoff/offset_comparator.toml nokit" in str(error.value)
     assert str(tmp_path / "sim") in str(error.value) and "exit code" in str(error.value)
+
+
+@pytest.mark.parametrize("jobs", ["four", "0", "-2", "2.5"])
+def test_garbled_job_count(monkeypatch, tmp_path, jobs):
+    monkeypatch.setenv("JOBS", jobs)
+    with pytest.raises(SimulationError, match=re.escape(f"JOBS={jobs!r} in the environment")) as error:
+        simulate("signoff/offset_comparator.toml", ["amplifier"], "tt", tmp_path / "sim")
+    print(error.value)
+
+
+def test_job_count_from_make(monkeypatch):
+    monkeypatch.setenv("JOBS", "2")
+    line = command("signoff/offset_comparator.toml", ["amplifier"], "tt", "out")
+    print(" ".join(line))
+    assert line[line.index("-j") + 1] == "2"

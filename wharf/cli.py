@@ -9,6 +9,19 @@ from wharf.devices import DEFAULT_FOLDER, DeviceError
 from wharf.devices import build as device_build
 from wharf.layout import LayoutError, check, tech
 
+DEFAULT_SIZES = "targets/comparator_1v2.sizes.toml"
+
+
+class DefaultPathError(ValueError):
+    """A default path, which is relative to the project's root, that is missing where wharf runs."""
+
+
+def _check_defaults(arguments, defaults):
+    for option, default, what in defaults:
+        if getattr(arguments, option) == default and not Path(default).exists():
+            raise DefaultPathError(f"no {what} {default} under {Path.cwd()}; the default of --{option} is relative to "
+                                   f"the project's root, so run wharf there or give --{option}")
+
 
 def _netlist(arguments):
     for path in netlist.write_cells(arguments.sizes, arguments.folder, arguments.cell):
@@ -55,6 +68,9 @@ def _capacitance(text):
 
 
 def _amplifier(arguments):
+    _check_defaults(arguments, (("sizes", DEFAULT_SIZES, "sizes file"),
+                                ("limits", str(corners.DEFAULT_LIMITS), "limits file"),
+                                ("tables", str(DEFAULT_FOLDER), "table folder")))
     table = sizes.load(arguments.sizes)
     every = corners.read(arguments.limits)
     chosen = every if arguments.corner == "all" else [corners.named(arguments.corner, arguments.limits)]
@@ -91,7 +107,8 @@ def main(argv=None):
     draw.add_argument("--kit", default=tech.DEFAULT_KIT, help="kit under $PDK_ROOT whose layers to use")
     draw.set_defaults(action=_layout)
 
-    inspect = commands.add_parser("check-layout", help="check a drawn cell for mirror symmetry, guard rings and dummies")
+    inspect = commands.add_parser("check-layout", help="check a drawn cell for mirror symmetry, guard rings, "
+                                                       "dummies and crossings of input and output")
     inspect.add_argument("gds", help="GDS file, such as build/gds/amplifier_pair.gds")
     inspect.add_argument("cell", help="a registered cell in that file")
     inspect.add_argument("--kit", default=tech.DEFAULT_KIT, help="kit under $PDK_ROOT whose layers to use")
@@ -106,7 +123,7 @@ def main(argv=None):
     solve.add_argument("--corner", required=True, help="a corner of the specification by name, or all")
     solve.add_argument("--c1", type=_capacitance, default=inverter.DEFAULT_C1, help="input storage capacitor (default 1p)")
     solve.add_argument("--c2", type=_capacitance, default=inverter.DEFAULT_C2, help="output storage capacitor (default 0.5p)")
-    solve.add_argument("--sizes", default="targets/comparator_1v2.sizes.toml", help="sizes file")
+    solve.add_argument("--sizes", default=DEFAULT_SIZES, help=f"sizes file (default {DEFAULT_SIZES})")
     solve.add_argument("--limits", default=str(corners.DEFAULT_LIMITS), help="specification with the corners")
     solve.add_argument("--tables", default=str(DEFAULT_FOLDER), help="table folder (default build/devices)")
     solve.set_defaults(action=_amplifier)
@@ -114,7 +131,7 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     try:
         status = arguments.action(arguments)
-    except (sizes.SizesError, tech.TechError, cells.CellError, netlist.NetlistError, LayoutError,
+    except (DefaultPathError, sizes.SizesError, tech.TechError, cells.CellError, netlist.NetlistError, LayoutError,
             check.CheckError, corners.CornerError, DeviceError, inverter.SolveError) as error:
         print(f"wharf {arguments.command}: {error}", file=sys.stderr)
         return 1

@@ -140,6 +140,8 @@ def _choice(path, table, slot, allowed):
 def load(path):
     """Read and check a sizes file against the slots of every registered cell."""
     path = Path(path)
+    if not path.is_absolute() and not path.exists():
+        raise SizesError(f"{path}: no such sizes file, looked for in {path.absolute().parent}")
     table = tables.read(path, SizesError, "sizes file")
     mos, resistors, choices = {}, {}, {}
 

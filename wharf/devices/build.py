@@ -5,6 +5,7 @@ import hashlib
 import shutil
 import subprocess
 import time
+import zipfile
 from pathlib import Path
 
 import numpy
@@ -186,16 +187,27 @@ def build_table(kind_name, process, temperature, folder, work, kit="sky130A"):
     return path
 
 
+def stored_fingerprint(path):
+    """The fingerprint in a numpy archive, or None when the archive is garbled or cut short."""
+    try:
+        with numpy.load(path) as stored:
+            return str(stored["fingerprint"])
+    except (OSError, ValueError, KeyError, EOFError, zipfile.BadZipFile):
+        return None
+
+
 def stale(kind_name, process, temperature, folder, kit="sky130A"):
     """Why a table must be built, or None when it is current."""
     path = table_path(folder, kind_name, process, temperature)
     if not (path / "meta.npz").is_file() or not (path / "values.npy").is_file():
         return "missing"
     text = decks.table_text(KINDS[kind_name], process, temperature, kit)
+    found = stored_fingerprint(path / "meta.npz")
     try:
-        with numpy.load(path / "meta.npz") as stored:
-            found = str(stored["fingerprint"])
-    except (OSError, ValueError, KeyError):
+        numpy.load(path / "values.npy", mmap_mode="r")
+    except (OSError, ValueError, EOFError):
+        found = None
+    if found is None:
         return "garbled"
     return None if found == fingerprint(text, kit, process) else "stale"
 

@@ -107,10 +107,8 @@ def stale(kind_name, folder, kit="sky130A"):
         return "missing"
     kind = KINDS[kind_name]
     deck = decks.mismatch_deck(kind, SIZES[kind_name], INSTANCES, SEED, DRAIN, gate_sweep(kind), kit)
-    try:
-        with numpy.load(path) as stored:
-            found = str(stored["fingerprint"])
-    except (OSError, ValueError, KeyError):
+    found = build.stored_fingerprint(path)
+    if found is None:
         return "garbled"
     return None if found == build.fingerprint(deck, kit) else "stale"
 

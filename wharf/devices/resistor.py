@@ -47,10 +47,8 @@ def stale(resistance, temperature, folder, kit="sky130A"):
     if not path.is_file():
         return "missing"
     deck = decks.resistor_deck(resistance, temperature, WIDTHS, LENGTHS, kit)
-    try:
-        with numpy.load(path) as stored:
-            found = str(stored["fingerprint"])
-    except (OSError, ValueError, KeyError):
+    found = build.stored_fingerprint(path)
+    if found is None:
         return "garbled"
     return None if found == build.fingerprint(deck, kit, "tt", resistance) else "stale"
 

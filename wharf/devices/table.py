@@ -2,6 +2,7 @@
 
 import functools
 import math
+import zipfile
 from pathlib import Path
 
 import numpy
@@ -25,25 +26,30 @@ class Table:
         self.path = build.table_path(folder, kind_name, process, temperature)
         self.name = f"{kind_name} {process} {temperature} C ({self.path})"
         meta = self.path / "meta.npz"
-        if not meta.is_file() or not (self.path / "values.npy").is_file():
-            raise DeviceError(f"table {self.name}: missing; build it with `wharf tables`")
+        stored_values = self.path / "values.npy"
+        if not meta.is_file() or not stored_values.is_file():
+            raise DeviceError(f"table {self.name}: missing; `make tables` builds it")
 
         # Read and check every array
+        rebuild = "`make tables` rebuilds it"
         try:
             with numpy.load(meta) as stored:
                 arrays = {key: stored[key] for key in stored.files}
-            values = numpy.load(self.path / "values.npy", mmap_mode="r")
-        except (OSError, ValueError) as error:
-            raise DeviceError(f"table {self.name}: garbled ({error})") from None
+        except (OSError, ValueError, EOFError, zipfile.BadZipFile):
+            raise DeviceError(f"table {self.name}: {meta} is garbled, not a numpy archive; {rebuild}") from None
+        try:
+            values = numpy.load(stored_values, mmap_mode="r")
+        except (OSError, ValueError, EOFError):
+            raise DeviceError(f"table {self.name}: {stored_values} is garbled, not a whole numpy array; {rebuild}") from None
         for key in ("fingerprint", "lengths", "widths", "vgs", "vds", "vbs", "quantities", "noise_width", "noise_vgs",
                     "noise_vds", "noise"):
             if key not in arrays:
-                raise DeviceError(f"table {self.name}: garbled, no field {key}")
+                raise DeviceError(f"table {self.name}: {meta} is garbled, no field {key}; {rebuild}")
         text = decks.table_text(self.kind, process, temperature, kit)
         if str(arrays["fingerprint"]) != build.fingerprint(text, kit, process):
-            raise DeviceError(f"table {self.name}: stale, its deck or the kit's models changed; rebuild it with `wharf tables`")
+            raise DeviceError(f"table {self.name}: stale, its deck or the kit's models changed; `make tables` rebuilds it")
         if tuple(str(name) for name in arrays["quantities"]) != SAVED:
-            raise DeviceError(f"table {self.name}: garbled, field quantities is not {', '.join(SAVED)}")
+            raise DeviceError(f"table {self.name}: {meta} is garbled, field quantities is not {', '.join(SAVED)}; {rebuild}")
         self.lengths = numpy.asarray(arrays["lengths"], dtype=float)
         self.widths = numpy.asarray(arrays["widths"], dtype=float)
         self.vgs = numpy.asarray(arrays["vgs"], dtype=float)
@@ -51,7 +57,8 @@ class Table:
         self.vbs = numpy.asarray(arrays["vbs"], dtype=float)
         shape = (len(self.lengths), len(self.widths), len(self.vbs), len(self.vds), len(self.vgs), len(SAVED))
         if values.shape != shape:
-            raise DeviceError(f"table {self.name}: garbled, field values has shape {values.shape}, expected {shape}")
+            raise DeviceError(f"table {self.name}: {stored_values} is garbled, shape {values.shape} where {shape} was "
+                              f"expected; {rebuild}")
         self.values = values
         self.noise_width = float(arrays["noise_width"])
         self.noise_vgs = numpy.asarray(arrays["noise_vgs"], dtype=float)
@@ -65,8 +72,9 @@ class Table:
         interpolates as the exponential it is."""
         block = numpy.array(self.values[length_index, width_index], dtype=float)
         if not numpy.all(numpy.isfinite(block)):
-            raise DeviceError(f"table {self.name}: garbled, L = {self.lengths[length_index]:g} um, "
-                              f"W = {self.widths[width_index]:g} um holds a number that is not finite")
+            raise DeviceError(f"table {self.name}: {self.path / 'values.npy'} is garbled, L = "
+                              f"{self.lengths[length_index]:g} um, W = {self.widths[width_index]:g} um holds a number "
+                              f"that is not finite; remove {self.path} and run `make tables` to rebuild it")
         block[..., :LOGGED] = numpy.log(numpy.maximum(block[..., :LOGGED], FLOOR))
         return block
 

@@ -8,18 +8,30 @@ Today `wharf` reads the sizes, writes the schematic netlist and draws the layout
 
 ## Setting up and running
 
-You need the tools listed below on the machine, and Python 3.11 or newer. From the project's root, two commands set everything up:
+You need the tools listed below on the machine, and Python 3.11 or newer. PDK_ROOT must be set to the folder that holds the kit's `sky130A` folder, because `signoff`, the benches and `wharf` read the models, layer map and rule decks from `$PDK_ROOT/sky130A`. On the project's machine that folder is `/opt/pdk` (`export PDK_ROOT=/opt/pdk`), which `.ci/run` also takes when PDK_ROOT is not set. From the project's root, two commands set everything up:
 
 ```
 make          # virtual environment, netlists and layouts from source, then signoff run
-make test     # the tests
+make test     # device tables, then the tests
 ```
 
-`make` writes the netlists to `build/cells/`, the layouts to `build/gds/` and then runs `signoff run signoff/offset_comparator.toml`. Only a last line of `SIGNOFF PASS` means that the block is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, and the block is not signed off. `make test` builds the device tables, netlists and layouts first, because some tests read the tables and some simulate the extracted layout. `make tables` builds the device tables into `build/devices/` and rebuilds only those whose decks or kit models changed.
+`make` writes the netlists to `build/cells/`, the layouts to `build/gds/` and then runs `signoff run signoff/offset_comparator.toml`. Only a last line of `SIGNOFF PASS` means that the block is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, and the block is not signed off. The run leaves its figures in `build/signoff/offset_comparator/`, which every run empties first:
 
-Every `signoff run` and `signoff sim` that the project starts runs at most 4 ngspice processes at once, and no more than the machine has cores (`make JOBS=N` sets another count). `make characterise` runs the studies that sign-off leaves out (the corner crossings, 40 mismatch samples of the halves' gain difference, the clock delay chain and the seconds per bench run), which take several minutes.
+| file | contents |
+|---|---|
+| `spec/table.md` | the specification table, with the worst value of each row, the corner where it occurs and whether the row is met |
+| `spec/values.csv` | every value of every row at every corner, with the netlist (schematic or layout) that gave it |
+| `report.json` | the verdict, the figures and every check with its items |
 
-`make check-layout` runs the project's own layout check on every drawn cell. `make benchmark` times the solver against `signoff sim` and the table build on 2 and 8 workers. `.ci/run` is the continuous-integration job. It checks the tools, installs the package into `.venv`, builds the device tables and every netlist and layout, runs the layout check, runs `make test`, runs `signoff run` whole, prints `signoff/pending` and prints the wall time of every stage. It works with an empty HOME.
+Every sign-off run also prints a note for each row of `signoff/pending` that begins with `tool:`, saying that nothing fails under the row and that it should be removed. These rows stay. Each stands for a part that is not built yet (the comparator's own layout and LEF, its planted faults, its hand-over views, its two stretch rows and the goals of predictions that the sizing engine does not make yet). A part that is not built has no item that can fail, so signoff finds nothing under its row, and the row's reason starts with `tool:` to say so. A row is removed when its part is built and passes.
+
+`make test` builds the device tables, netlists and layouts first, because some tests read the tables and some simulate the extracted layout. `make tables` builds the device tables into `build/devices/` and rebuilds only those whose decks or kit models changed. A missing, stale or garbled table is an error that names the table's file, and `make tables` rebuilds it. A table whose file is whole but holds a number that is not finite is not seen as garbled until it is read, so the error then says to remove its folder before `make tables`. The tests print their progress as they run, and a `signoff sim` that takes longer than 10 s prints how many bench runs it has started every 10 s.
+
+`make characterise` runs the studies that sign-off leaves out (the corner crossings, 40 mismatch samples of the halves' gain difference, the clock delay chain and the seconds per bench run), which take several minutes.
+
+`make clean` removes everything under `build/` except the device tables in `build/devices/`, which take about 1.4 GB and several minutes to rebuild. `make distclean` removes all of `build/`.
+
+`make check-layout` runs the project's own layout check on every drawn cell. `make benchmark` times the solver against `signoff sim`, and the table build from nothing on each worker count of BENCHMARK_JOBS. `.ci/run` is the continuous-integration job. It checks the tools, installs the package into `.venv`, builds the device tables and every netlist and layout, runs the layout check, runs `make test`, runs `signoff run` whole, prints `signoff/pending` and prints the wall time of every stage. It works with an empty HOME.
 
 | tool | used for |
 |---|---|
@@ -30,7 +42,31 @@ Every `signoff run` and `signoff sim` that the project starts runs at most 4 ngs
 
 The Python packages are numpy, scipy, jinja2 and klayout, with pytest for the tests, all installed from PyPI by `make venv`. sympy, which the phase equations will use, is added when they land. Every package named in the requirements is served by PyPI, so none stands in for another. No apt packages are needed beyond the tools above.
 
+### Wall times
+
+These are the wall times of the commands on two cores, measured on a clean clone of commit d373860 with the working-tree changes of issue 14, pinned with `taskset -c 6,7` and run with an empty HOME. Other runs shared the machine's other cores at the same time.
+
+| command | wall time |
+|---|---|
+| `make` on a fresh clone | 274 s |
+| `make tables` from nothing | 486 s |
+| `make test` with the tables built | 386 s |
+
+A `make test` on a fresh clone therefore takes the sum of the last two.
+
+### ngspice processes
+
+`make`, `make tables`, `make test` and `make characterise` run at most JOBS ngspice processes at once in every `signoff run`, `signoff sim` and table build that they start. JOBS is 4, or the number of cores if the machine has fewer, and `make JOBS=N` sets another count. `make test` passes JOBS to the tests, and a JOBS that is not a whole number of 1 or more fails every test that runs `signoff sim`. A few runs keep their own count, because they measure it:
+
+| run | ngspice processes |
+|---|---|
+| the table build of `make benchmark` (`study/engine/table_build.py`) | 2, then 8, set by `make benchmark BENCHMARK_JOBS="2 4"` |
+| the bench timings of `study/engine/speed.py` and `study/amplifier/bench_seconds.py` | 1 |
+| the 40 mismatch runs of each device in `tests/test_devices.py` | 1 |
+
 ## The wharf command
+
+`make venv`, which `make` and `make test` run first, installs the package and its `wharf` command into `.venv/`, so `wharf` is not on your PATH. You run it as `.venv/bin/wharf`, as `.venv/bin/python -m wharf`, or as plain `wharf` after `source .venv/bin/activate`. Its default paths (the sizes file, the limits and `build/devices/`) are relative to the project's root, so run it from there or give the paths.
 
 | command | does |
 |---|---|
@@ -38,9 +74,7 @@ The Python packages are numpy, scipy, jinja2 and klayout, with pytest for the te
 | `wharf layout SIZES FOLDER [--cell NAME] [--kit KIT]` | draws the GDS of every registered cell, or of the named ones |
 | `wharf tables [--jobs N]` | builds the device tables that are missing or stale into `build/devices/`, one ngspice run of one thread for each table, with a line for each |
 | `wharf amplifier --corner NAME [--c1 1p --c2 0.5p] [--sizes FILE]` | solves the amplifier pair at one corner of the specification, or at every one with `--corner all`, and prints its figures as `name = value` lines |
-| `wharf check-layout GDS CELL [--kit KIT]` | checks one drawn cell for mirror symmetry about its axis, closed guard rings and a dummy on the supply at each end of every diffusion island, prints one line per finding and what it checked, and fails on any finding |
-
-`python -m wharf` runs the same command from the virtual environment.
+| `wharf check-layout GDS CELL [--kit KIT]` | checks one drawn cell for mirror symmetry about its axis, closed guard rings, a dummy on the supply at each end of every diffusion island and input wiring that crosses output wiring, prints one line per finding and what it checked, and fails on any finding |
 
 ## Cells
 
@@ -49,9 +83,9 @@ The Python packages are numpy, scipy, jinja2 and klayout, with pytest for the te
 | amplifier_pair | built; drc, lvs and pex clean, no finding of the layout check, and its four budget rows met at all 25 corners in the sign-off run of `doc/amplifier_pair.rst` | `cells/amplifier_pair.spice` | `wharf.cells.amplifier_pair` |
 | offset_comparator | not built | | |
 
-Each cell has one module under `wharf/cells/`, which holds its device table, size slots, netlist template, floorplan and layout steps, and the rules of its layout check (its mirror axis, the shared nets drawn on the axis and the supply of each channel's dummies). `wharf/cells/register.txt` lists the cells, and the command line, the Makefile and the tests read it. To add a cell, you write its module, add its name to the register and give it a `[[cell]]` entry in the sign-off configuration. Shared device primitives, the placer, the routing and the layout check are in `wharf/layout/`.
+Each cell has one module under `wharf/cells/`, which holds its device table, size slots, netlist template, floorplan and layout steps, and the rules of its layout check (its mirror axis, the shared nets drawn on the axis and the band about it where they are excepted, the known asymmetries with their reasons, the supply of each channel's dummies and the input and output nets that must not cross). `wharf/cells/register.txt` lists the cells, and the command line, the Makefile and the tests read it. To add a cell, you write its module, add its name to the register and give it a `[[cell]]` entry in the sign-off configuration. Shared device primitives, the placer, the routing and the layout check are in `wharf/layout/`.
 
-Each `[[fault]]` of the sign-off configuration is a patch under `tests/faults/` that `signoff run` applies to a copy of the project. The two layout faults (the p-tap guard ring left out, and the end dummies of the nmos row left out) rebuild the layout and must make `make check-layout` report them.
+Each `[[fault]]` of the sign-off configuration is a patch under `tests/faults/` that `signoff run` applies to a copy of the project. The three layout faults (the p-tap guard ring left out, the end dummies of the nmos row left out, and the header of half a widened by 1 %) rebuild the layout and must make `make check-layout` report them.
 
 Every netlist and layout is generated from `targets/comparator_1v2.sizes.toml`. The committed netlists in `cells/` are generated files, and `signoff run` fails when they differ from a fresh build. The netlist writer gives every MOS its source and drain area and perimeter from the stripes that the floorplan draws, so schematic simulations carry the junction capacitance of the layout but not its wiring. A dummy finger beside a node is an off transistor from that node to its supply, and the schematic lists it. See `doc/amplifier_pair.rst` for the amplifier pair's design and figures.
 
