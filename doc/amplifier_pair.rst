@@ -161,7 +161,7 @@ The bench ``benches/node_cap.sp`` drives each node with an AC current at 1 GHz, 
      - 85.1
      - 108.6
 
-Before the redraw, out_a was 62.8 fF against 134.1 fF and hdr_a 93.6 fF against 169.8 fF. Part of that gap was Magic giving each shorted dummy the whole diffusion of its net once more, and shorted dummies now sit on vdd and vss only. The rest is the wiring of the tracks and trunks, which no schematic holds. On out_a it adds about 8 fF to vdd, 12 fF to vss, 8 fF to hdr_a and 12 fF to in_a (next table).
+Before the redraw, on commit dbba596, out_a was 62.8 fF against 134.1 fF and hdr_a 93.6 fF against 169.8 fF (``signoff sim signoff/offset_comparator.toml node_cap --corner tt``, with and without ``--schematic``). Part of that gap was Magic giving each shorted dummy the whole diffusion of its net once more, and shorted dummies now sit on vdd and vss only. The rest is the wiring of the tracks and trunks, which no schematic holds. On out_a of commit a752ee1 it adds 7.9 fF to vdd, 11.6 fF to vss, 8.2 fF to hdr_a and 11.6 fF to in_a. These are the couplings of the next table less those of ``signoff sim signoff/offset_comparator.toml node_coupling --schematic --corner tt`` on the same commit.
 
 Node coupling before and after the redraw
 -----------------------------------------
@@ -251,7 +251,7 @@ The bench ``benches/node_coupling.sp`` holds in, out and hdr of both halves at t
 
 Between the halves, before the redraw, in_a to in_b was 7.1 fF, out_a to out_b 1.8 fF and hdr_a to hdr_b 5.9 fF, because the amplifier devices of both halves shared their rows. After it they are below 0.5 fF (hdr_a to hdr_b is 0.43 fF, through the shared bias net). The after columns agree to 0.01 fF, and ``tests/test_node_coupling.py`` holds every pair within 1 % (or 0.05 fF) on the extracted netlist. The redraw raises the coupling from in to out by 3.8 fF, to 11.6 fF of wiring on top of the devices' 101.3 fF. Its tracks have not been reordered to bring that down.
 
-On the schematic the same bench gives 101.3 fF from in_a to out_a at tt. The amplifier devices are the only path there, and the sum of their gate-to-drain transcapacitance and overlap from the operating point (``benches/amplifier_op.sp``) is 101.4 fF. ``tests/test_node_coupling.py`` holds the two within 5 %.
+On the schematic the same bench gives 101.3 fF from in_a to out_a at tt. The amplifier devices are the only path there, and the sum of their gate-to-drain transcapacitance and overlap from the operating point (``benches/amplifier_op.sp``) is 101.4 fF. Both figures are from the run of ``tests/test_node_coupling.py`` on commit a752ee1, which holds the two within 5 %.
 
 Mismatch and seconds per run
 ----------------------------

@@ -1,7 +1,9 @@
 Design review
 =============
 
-The plan was reviewed before any design work, and the first block after it landed. The findings of both are kept in "Design review of the offset comparator plan", R1 to R8 for the plan and R9 to R13 in its section "Review of the first block". The table below names each finding by its number there, with the failing case, its severity, the fix taken and the test or sign-off run that covers it. A finding is closed only when that test or run exists and passes.
+The plan was reviewed before any design work, the first block after it landed, and the mirrored amplifier pair with the first part of the sizing engine after that. The findings are kept in "Design review of the offset comparator plan": R1 to R8 for the plan, R9 to R13 in its section "Review of the first block", and R14 to R19 in its section "Review of the mirrored pair and the engine's first part". The table below names each finding by its number there, with the failing case, its severity, the fix taken and the test or sign-off run that covers it. A finding is closed only when that test or run exists and passes.
+
+The reviews worked their failing cases with runs of their own, on test circuits of the plan's sizes or on the project at a named commit. Where a figure below comes from a run of the project, the run is named. Where it comes from a review's own run, the row says so, and that run is not recorded in the project.
 
 .. list-table::
    :header-rows: 1
@@ -14,7 +16,7 @@ The plan was reviewed before any design work, and the first block after it lande
      - covered by
      - state
    * - R1
-     - Native reset and vcm switches with a 0 V gate conduct once a terminal falls below about 0.45 V, which clamps the falling output in phi2 (vocm - vcm near +90 mV at tt).
+     - Native reset and vcm switches with a 0 V gate conduct once a terminal falls below about 0.45 V, which clamps the falling output in phi2 and gives vocm - vcm of +87 mV to +96 mV at tt against the 50 mV row. These figures come from the review's runs on a test circuit of the plan's sizes, which are not recorded in the project.
      - high
      - LVT switches with a boosted on level, at most 1.95 V across any device.
      - spec common_mode at vcm = 0.45 V and every 125 C corner, and the stress row of the transient bench
@@ -50,10 +52,10 @@ The plan was reviewed before any design work, and the first block after it lande
      - the noise prediction comparison and spec noise
      - open, noise bench not built
    * - R7
-     - At ss, -40 C, 1.1 V the inverter's gm/ID is about 48 per volt, so the planned bias gave a phi1 time constant of 13 ns to 15 ns.
+     - At ss, -40 C, 1.1 V the inverter's gm/ID is about 48 per volt, so the planned bias gave a phi1 time constant of 13 ns to 15 ns. Both figures come from the review's runs on a test circuit of the plan's sizes, which are not recorded in the project.
      - medium
      - At least 110 uS for each amplifier at the slow corners, the header limit set for the fast corner.
-     - spec amplifier_gm of ``signoff run`` on the extracted amplifier_pair at all 25 corners (least value 122 uS, at sf_m40_1v1, in the run of ``doc/amplifier_pair.rst``). The time constant itself: the decision row's memory case.
+     - spec amplifier_gm of ``signoff run`` on the extracted amplifier_pair at all 25 corners (least value 122 uS, at sf_m40_1v1, in the sign-off run on commit a752ee1, ``doc/runs/a752ee1.values.csv``). The time constant itself: the decision row's memory case.
      - gm met; settling open
    * - R8
      - The CI budget undercounted the Monte Carlo and fault runs.
@@ -62,13 +64,13 @@ The plan was reviewed before any design work, and the first block after it lande
      - the stage wall times that ``.ci/run`` prints, and the seconds per bench run in ``study/amplifier/sizing.rst`` (``make characterise``)
      - covered for amplifier_pair
    * - R9
-     - C1 of 250 fF loses most of the gain in the input divider, because the amplifier's input capacitance is 550 fF to 720 fF with its Miller part, so 2A at the decision instant was 6.1 to 11.3.
+     - C1 of 250 fF loses most of the gain in the input divider, because the amplifier's input capacitance with its Miller part is 547 fF to 721 fF at the five corners of the solver comparison (``benches/amplifier_input.sp`` in the comparison run on commit 00198b7, ``doc/runs/00198b7.solver_committed_cell.csv``). The review's two-phase study with C1 and C2 of 250 fF gave 2A of 6.1 to 11.3 at the decision instant. That study's runs are not recorded in the project.
      - high
      - C1 of about 1 pF, the budget written as 2 A C1 / (C1 + Cin) of at least 14, and Cin predicted by the sizing tool with its Miller part.
-     - spec gain at every corner, and the solver's input-capacitance comparison with ngspice in ``tests/test_solver_comparison.py``, where the predicted Cin of the committed cell (547 fF to 719 fF) lies within 1 % of ``benches/amplifier_input.sp`` at five corners (``doc/sizing_engine.rst``)
+     - spec gain at every corner, and the solver's input-capacitance comparison with ngspice in ``tests/test_solver_comparison.py``, where the predicted Cin of the committed cell (547 fF to 719 fF) lies within 1 % of ``benches/amplifier_input.sp`` at five corners in the comparison run on commit 00198b7 (``doc/sizing_engine.rst``)
      - open, capacitor arrays and the search of the sizing engine not built
    * - R10
-     - The gain spreads by 2.4 over the corners, so C1 cannot satisfy both the gain at ff, 125 C, 1.3 V and the memory error at sf, -40 C, 1.1 V with margin.
+     - The gain spreads by 2.4 over the corners (9.91 to 23.75 in the sign-off run on commit a752ee1, ``doc/runs/a752ee1.values.csv``), so C1 cannot satisfy both the gain at ff, 125 C, 1.3 V and the memory error at sf, -40 C, 1.1 V with margin. The C1 and memory-error figures behind that are from the review's two-phase study, whose runs are not recorded in the project.
      - high
      - The sizing tool flattens A over the corners and chooses L, the load, the header, C1 and C2 together. The memory error is measured by the transient bench, not inferred from a time constant.
      - the transient bench's memory case and spec gain at every corner
@@ -80,10 +82,10 @@ The plan was reviewed before any design work, and the first block after it lande
      - spec gain and spec common_mode over mismatch; until then ``gain_difference_pct`` of the amplifier bench over 40 samples (``make characterise``), and the solver's gain-mismatch prediction in ``tests/test_solver_comparison.py``, 8.07 % against 6.10 % sigma over 40 samples at ss_m40_1v1 for the committed cell (a listed miss at 1.32) and 5.40 % against 4.94 % for the shared header with load resistors (``doc/sizing_engine.rst``)
      - open, listed under spec gain and common_mode
    * - R12
-     - The two halves of the amplifier pair layout are not mirror images. Both PMOS end dummies sit on hdr_a, so at tt the extracted hdr_a carries 169.8 fF against 122.7 fF on hdr_b (``tests/test_node_cap.py``).
+     - The two halves of the amplifier pair layout are not mirror images. Both PMOS end dummies sit on hdr_a, so at tt the extracted hdr_a carries 169.8 fF against 122.7 fF on hdr_b (``signoff sim signoff/offset_comparator.toml node_cap --corner tt`` on commit dbba596).
      - high
      - Each half drawn once on its own side of the axis and mirrored, every dummy's gate and outer stripe on a supply, the bias branch on the axis, and the project's own layout check (``wharf check-layout``), which XORs each layer against its mirror and tests the guard rings and end dummies.
-     - ``make check-layout`` in ``.ci/run``, the faults no_guard_ring and no_end_dummies in ``signoff run``, and ``tests/test_node_coupling.py``, which holds the extracted capacitances and couplings of the two halves within 1 % (they agree to 0.01 fF on commit a752ee1)
+     - ``make check-layout`` in ``.ci/run``, the faults no_guard_ring and no_end_dummies in ``signoff run``, and ``tests/test_node_coupling.py``, which holds the extracted capacitances and couplings of the two halves within 1 % (they agree to 0.01 fF in ``signoff sim signoff/offset_comparator.toml node_coupling --corner tt`` on commit a752ee1)
      - closed
    * - R13
      - The project ran and judged its own benches beside the sign-off (``wharf.benches`` and ``wharf.rows``), so two implementations of corner handling could disagree.
@@ -91,6 +93,42 @@ The plan was reviewed before any design work, and the first block after it lande
      - Both removed. Every bench figure comes from ``signoff sim`` or ``signoff run``, and only the tool's own device sweeps remain its own.
      - the removal, and the tests that read ``signoff sim`` output (``tests/test_amplifier_gain.py``, ``tests/test_hand_run.py``, ``tests/test_node_cap.py``)
      - closed
+   * - R14
+     - The wiring between input and output adds 27 % to 40 % to the amplifier's input capacitance, because in_a and out_a run on neighbouring met2 tracks in each device row and every gate strap of in_a crosses out_a in met1, and the Miller effect multiplies that coupling by 1 + A. On the extracted cell of commit d373860 the input capacitance is 715 fF at tt, 1010 fF at ss_m40_1v1 and 692 fF at ff_125_1v3, against 550 fF, 721 fF and 547 fF on the schematic (``signoff sim signoff/offset_comparator.toml amplifier_input --corner tt,ss_m40_1v1,ff_125_1v3``, with and without ``--schematic``). In the review's two-phase study with C1 = 1 pF, C2 = 0.5 pF and ideal switches, 2A on the extracted cell fell to 11.94 at ff, 125 C, 1.3 V, below the gain row. That study's runs are not recorded in the project.
+     - high
+     - Layout: the gate straps reach an input track on one side of each row and the drains an output track on the other, with a supply track between any input and output tracks that must run side by side, done in the router for any sizes. Engine: the solver predicts the drawn cell, with each node's wiring capacitance and coupling taken from the cell's last extraction, and the search and the two-phase study use the extracted cell.
+     - Layout: the extracted in-to-out coupling of each half in ``tests/test_node_coupling.py``, and the crossing finding of the layout check, which reports an input strap across an output track. Engine: the issue "Repairs before the search, part 2: the engine predicts the drawn cell, reads multi-finger devices right, and holds at its limits".
+     - open
+   * - R15
+     - The tables' body-bias axis ends at 0.6 V, inside the operating range. With the sizes of the third study in "Offset-cancelled comparator on SKY130 at 1.2 V", section "The first block and what it showed", the solve at plus and minus 18 mV at ff_125_1v3 drives the amplifier PMOS body bias to 0.604 V, the whole corner is dropped, and ``wharf amplifier --corner all`` stops at corner 13 of 25. These figures are from the review's runs, which are not recorded in the project.
+     - medium
+     - A body-bias axis that covers the largest header drop at 1.3 V with margin, an error outside a table that names the corner, the device and the solve, and a sweep over corners that reports each failed corner, goes on and ends non-zero.
+     - the issue "Repairs before the search, part 2: the engine predicts the drawn cell, reads multi-finger devices right, and holds at its limits"
+     - open
+   * - R16
+     - Away from tt the tables read a device of several fingers as that many single fingers, although the kit's corner shift of the threshold depends on the instance's total width and area. Of 20 points off the grid compared with direct ngspice runs, a pfet_01v8_lvt of 7 fingers of 0.49 um at L = 1.155 um read 21 % low in ID and gds at ss, 125 C, and capacitances blended linearly between widths and lengths read up to 5.3 % high. These figures are from the review's runs, which are not recorded in the project.
+     - medium
+     - Tables that follow the kit's size dependence of the corner shift for the instance as drawn, capacitances blended as logarithms, and a test that compares random off-grid points with direct ngspice runs.
+     - the issue "Repairs before the search, part 2: the engine predicts the drawn cell, reads multi-finger devices right, and holds at its limits"
+     - open
+   * - R17
+     - The gain-mismatch prediction treats the PMOS mismatch as a pure gate shift, and the fitted A_VT values differ from the kit's own coefficients. At tt, 200 samples on a new seed gave 2.54 % sigma of the gain difference against 3.18 % predicted, a ratio of 1.25. This figure is from the review's run, which is not recorded in the project.
+     - medium
+     - Sensitivities taken from the kit's own mismatch parameters, perturbed per device in the table build, and the prediction compared with 200 samples at tt and at ss_m40_1v1.
+     - the issue "Repairs before the search, part 2: the engine predicts the drawn cell, reads multi-finger devices right, and holds at its limits"
+     - open
+   * - R18
+     - The sizes reader ignores unknown and misplaced keys. ``widht = 3`` or ``stack = 2`` under ``[amplifier.nmos]`` is read without an error and changes nothing, and a misspelt ``[load.nmso]`` gives ``load.nmos.device: missing`` without naming the stray table (``wharf netlist`` on commit d373860), so a hand edit or a search could sign off other sizes than intended.
+     - medium
+     - An unknown or misplaced key or table is an error that names the file and the dotted field.
+     - the issue "Repairs before the search, part 2: the engine predicts the drawn cell, reads multi-finger devices right, and holds at its limits"
+     - open
+   * - R19
+     - The layout check excepts every vdd, vss and bias shape anywhere in the cell from the mirror XOR, so an open between one load PMOS source and vdd passes it (LVS finds that one). A header of one half widened by 1 % with its implants kept clean passes DRC and LVS, which allows 1 % in size, although it moves that half's current and trip point. Both come from the review's random draw of 24 one-sided layout faults, whose runs are not recorded in the project.
+     - medium
+     - The shared nets excepted only inside a band about the axis that the cell module gives, the supply straps and taps of both halves held to mirror like any other shape, and the bias resistor's straps listed in the cell module as a known exception with its reason.
+     - the band rule of the layout check (``make check-layout`` in ``.ci/run``), and the planted one-sided header fault, a ``[[fault]]`` entry in ``signoff/amplifier_pair.toml`` that ``make check-layout`` must report in ``signoff run``
+     - open
 
 Second review
 -------------
