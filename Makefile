@@ -42,7 +42,7 @@ layouts: $(CELLS:%=build/gds/%.gds)
 build/gds/%.gds: $(SIZES) $(SOURCES) | venv
 	$(PYTHON) -m wharf layout $(SIZES) build/gds --cell $*
 
-# Check every drawn cell for mirror symmetry, guard rings and end dummies
+# Check every drawn cell for mirror symmetry, guard rings, end dummies and crossings of input and output
 check-layout: layouts
 	@status=0; for cell in $(CELLS); do \
 		$(PYTHON) -m wharf check-layout build/gds/$$cell.gds $$cell || status=1; \

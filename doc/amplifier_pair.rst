@@ -82,14 +82,34 @@ The module ``wharf.cells.amplifier_pair`` draws the cell with the project's own 
 
 Each half has three rows. From the bottom up they are the NMOS row (load next to the axis, then the amplifier NMOS), the PMOS row in the n-well (load next to the axis, then the amplifier PMOS) and the header. An amplifier and its load share a row but not a diffusion island, because their fingers differ in width and length (8 um by 0.7 um against 0.62 um by 1.14 um for the NMOS). Every island has a dummy finger at each end whose gate and outer stripe are on vss in the NMOS row and on vdd in the n-well. A dummy whose inner stripe is also on that supply is shorted. A dummy beside a node is an off transistor in the schematic, as the Sizes section lists.
 
-Only the bias branch lies on the axis: the bias PMOS between the two headers, the resistor segments below the NMOS rows and the bias trunk on met3 along the axis. The met2 tracks of each row run on both sides of the row, one per net, and the nets of a half that use more than one track meet on met3 trunks at the half's outer edge. A p-tap guard ring surrounds the cell and an n-tap ring the n-well, with tap straps across the cell above the NMOS row and between the PMOS rows. vdd and vss are labelled on met1, and the inputs, the outputs and bias on met2, in the top cell. The resistor's inner node r1 is labelled on met1, so that the layout check can name it. The cell is 53.7 um by 41.0 um (2201 um2), against 55.0 um by 44.5 um (2443 um2) before the redraw.
+Only the bias branch lies on the axis: the bias PMOS between the two headers, the resistor segments below the NMOS rows and the bias trunk on met3 along the axis. Each row has a zone of met2 tracks on its gate side and one on its source and drain side, one track per net. The gate straps of the amplifier reach the input track alone on the gate side, and the drains reach the output track on the other side, so no input strap crosses an output track. Each diode-connected load has its gate pad joined in met1 to its own drain stripe, so the output needs no track on the gate side. On the source and drain side the half's own nets (out, hdr) lie next to the row and the supplies outside them, so a supply track lies between the output and the bias track below the NMOS row. The output stripes carry met1 only over their last two contacts, at the end away from the gates, and li1 carries the current along the finger, because met1 along the whole stripe runs beside the gate poly. ``wharf.cells.amplifier_pair`` refuses a floorplan whose gate zone holds a track of the row's own stripes, so the order holds for any sizes.
+
+The nets of a half that use more than one track meet on met3 trunks outside the n-tap ring, from the devices outward in, a vss shield, out and hdr. The input trunk runs only between the gate zones of the NMOS and PMOS rows, and the shield beside it is tied to the tap strap that it crosses. A p-tap guard ring surrounds the cell and an n-tap ring the n-well, with tap straps across the cell above the NMOS row and between the PMOS rows. vdd and vss are labelled on met1, and the inputs, the outputs and bias on met2, in the top cell. The resistor's inner node r1 is labelled on met1, so that the layout check can name it. The cell is 57.2 um by 40.0 um (2283.5 um2), against 53.7 um by 41.0 um (2201 um2) before the reroute and 55.0 um by 44.5 um (2443 um2) before the redraw.
 
 An XOR of the cell against its mirror about the axis finds shapes on met1, via and met2 only, all of them the bias branch's own wiring (the resistor's ends, the bias stub from the resistor to its track, and the bias PMOS's stripes, which are a source on one side and a drain on the other).
 
 Layout check
 ------------
 
-``wharf check-layout GDS CELL`` (``wharf/layout/check.py``) reads a GDS, flattens the cell and extracts its nets with KLayout, joined through every contact and via and named by their labels. Resistor bodies are left out of the poly wiring, so that a resistor does not join its two ends into one net. The cell's module gives the rules: the axis (``AXIS``), the shared nets drawn on the axis (``SHARED_NETS``, here vdd, vss, bias and r1 and up) and the supply of each channel's dummies (``SUPPLIES``). ``make check-layout`` runs it on every registered cell, and ``.ci/run`` runs that before the tests.
+``wharf check-layout GDS CELL`` (``wharf/layout/check.py``) reads a GDS, flattens the cell and extracts its nets with KLayout, joined through every contact and via and named by their labels. Resistor bodies are left out of the poly wiring, so that a resistor does not join its two ends into one net. ``make check-layout`` runs it on every registered cell, and ``.ci/run`` runs that before the tests. The cell's module gives the rules:
+
+.. list-table::
+   :header-rows: 1
+
+   * - rule
+     - amplifier_pair
+   * - ``AXIS``, the mirror axis
+     - x = 0
+   * - ``SHARED_NETS``, the nets drawn on the axis
+     - vdd, vss, bias and r1 and up
+   * - ``SHARED_BAND``, the half-width of the band about the axis where a shared net is excepted
+     - 0.2 um, which holds the bias trunk and stops short of half a at 0.5 um
+   * - ``ASYMMETRIES``, the known asymmetries, each with its nets, the shapes that anchor it and its reason
+     - the bias resistor's heads (its ground strap to the p-tap ring, its joints and its bias via lie on one side, because it is a meander) and the bias PMOS on the axis (with one finger its source and drain stripes reach their tracks on opposite sides)
+   * - ``SUPPLIES``, the supply of each channel's dummies
+     - vss for n, vdd for p
+   * - ``CROSSINGS``, the input and output nets that must not cross
+     - in_* against out_* of the same half
 
 .. list-table::
    :header-rows: 1
@@ -97,13 +117,15 @@ Layout check
    * - finding
      - reported when
    * - mirror
-     - a shape of any layer has no mirror image about the axis, after the shapes of the shared nets and their mirror images are removed; labels are not shapes
+     - a shape of any layer has no mirror image about the axis, once the shapes of shared nets inside the band and those of a known asymmetry that touch its anchor are set aside; labels are not shapes. A net that a short has merged with a half net is not shared, so the finding lies at the shape that makes the short, and a second finding names the empty place where its mirror image would be
    * - ring
      - a gate or resistor body of a diffusion island lies outside the holes of every p-tap ring, or a gate in the n-well outside those of every n-tap ring
    * - dummy
      - the outermost finger at either end of a diffusion island has its gate, or the diffusion outside it, on a net other than its channel's supply
+   * - crossing
+     - wiring of an input net (li1, met1, met2 or met3) overlaps wiring of an output net of the same half on another layer; a gate over its own diffusion is the device and is not compared
 
-On the committed cell it finds nothing, in the layout check stage of ``.ci/run`` on commit a752ee1. It XORs 18 layers and tests 11 islands and 2 resistor bodies for rings and 11 islands for end dummies. Two planted faults in ``tests/faults/`` are ``[[fault]]`` entries of the sign-off configuration. ``signoff run`` applies each to a copy of the project, rebuilds the layout and runs ``make check-layout``, which must fail and print the words given. The findings below are those of the same run.
+On the committed cell it finds nothing, in the layout check stage of ``.ci/run`` on commit 59c2b06. It XORs 18 layers, tests 11 islands and 2 resistor bodies for rings and 11 islands for end dummies, and compares 2 pairs of nets for crossings. Three planted faults in ``tests/faults/`` are ``[[fault]]`` entries of the sign-off configuration. ``signoff run`` applies each to a copy of the project, rebuilds the layout and runs ``make check-layout``, which must fail and print the words given. The findings below are those of the same run.
 
 .. list-table::
    :header-rows: 1
@@ -113,23 +135,35 @@ On the committed cell it finds nothing, in the layout check stage of ``.ci/run``
      - the layout check reports
    * - no_guard_ring
      - the p-tap ring is not drawn
-     - all 11 islands and both resistor bodies outside a p-tap ring, and the ground strap of the resistor as a mirror finding, because with the ring gone its net carries no vss label
+     - all 11 islands and both resistor bodies outside a p-tap ring, the ground strap of the resistor as a mirror finding, and the 8 island ends of the NMOS row as dummies on an unnamed net, because with the ring gone vss carries no label
    * - no_end_dummies
      - the islands of the NMOS row have no end dummies
      - 8 island ends whose end finger's gate is on in_a, in_b, out_a or out_b
+   * - wide_header
+     - the header of half a is drawn 1 % wider (0.1 um on its 10 um fingers), its diffusion and poly stretched at the end away from the gate contacts, with psdm and lvtn covering the stretch
+     - 18 mirror findings on diff, poly, psdm and lvtn, at the stretched shapes and at the empty places where their mirror images would be
 
-The check does not see everything. A fault that lies inside a shared net's shapes, or inside their mirror image on the same layer, is hidden by the exception, and an unlabelled net can't be excepted at all. The XOR is geometric, so a symmetric shape on the wrong net passes (LVS finds those). A ring is tested by its shape only, not by its contacts, width or net. An end finger is taken as a dummy when its gate and outer stripe are on the supply, so a real device tied that way would pass. Islands are taken to run along x.
+The widened header passes DRC and LVS, which allows 1 % in size, in a copy of the working tree before commit e88b677 (``signoff run signoff/offset_comparator.toml --only drc`` and ``--only lvs``), so the layout check is the only check that sees it.
+
+The check does not see everything:
+
+- A one-sided shape that lies wholly inside the excepted outline of a known asymmetry on one of its nets (a via dropped on the resistor's ground strap, say) is hidden by the exception. Deleting the ground strap itself is not seen either, and LVS finds the open resistor.
+- The XOR is geometric, so a symmetric shape on the wrong net passes (LVS finds those).
+- A ring is tested by its shape only, not by its contacts, width or net. A gap in a tap strap across the cell is not seen by the ring check, because every island still lies inside a closed ring. A gap in one half is seen by the mirror check, but a gap centred on the axis is its own mirror image and no check of the project sees it.
+- An end finger is taken as a dummy when its gate and outer stripe are on the supply, so a real device tied that way would pass.
+- A crossing is an overlap on two layers. Input and output wiring that runs side by side on one layer is coupling, which only the extraction measures (see "Input and output wiring" below). A net that a short has merged with another is left out of the crossing rule, because the mirror check reports the short.
+- Islands are taken to run along x.
 
 Figures
 -------
 
 The bench ``benches/amplifier.sp`` finds the trip point of each half by a DC sweep with the output compared to the input. It then steps the input to the trip point and 1 mV and 18 mV either side of it. A is the slope over plus and minus 1 mV, and shift_mv is the mean of the outputs at plus and minus 18 mV less the output at the trip point. The output resistance comes from a test current of plus and minus 0.1 uA into the output, and gm is A divided by it. The supply current is taken with both halves at their trip points.
 
-The table below comes from ``signoff run`` in ``.ci/run`` on commit a752ee1, pinned to two cores (two ngspice runs at once), on the netlist that Magic extracted from the layout. It lists the values that the bench printed at each corner, one for each half where the halves differ in the fourth digit. It is generated by ``study/amplifier/corner_table.py`` from that run's ``spec/values.csv``, which is committed as ``doc/runs/a752ee1.values.csv``.
+The table below comes from ``signoff run`` in ``.ci/run`` on commit 59c2b06, pinned to two cores (two ngspice runs at once), on the netlist that Magic extracted from the layout. It lists the values that the bench printed at each corner, one for each half where the halves differ in the fourth digit. It is generated by ``study/amplifier/corner_table.py`` from that run's ``spec/values.csv``, which is committed as ``doc/runs/59c2b06.values.csv``. The table of the run on commit a752ee1, before the reroute, held the same values to the digits shown, because the bench measures at DC and the wiring adds only capacitance.
 
 .. include:: amplifier_pair_corners.rst
 
-Every row is met at all 25 corners. The smallest margins are 17 % on A (9.91 at ff_125_1v3_rc_high), 11 % on gm (122 uS at sf_m40_1v1), 13 % on the current (108.5 uA at ff_125_1v3_rc_low) and 59 % on the shift (10.3 mV at ss_m40_1v3). Before the redraw, on commit 866e5cf, they were 9.92, 122 uS, 108.7 uA and 10.3 mV.
+Every row is met at all 25 corners. The smallest margins are 17 % on A (9.91 at ff_125_1v3_rc_high), 11 % on gm (122 uS at sf_m40_1v1), 13 % on the current (108.5 uA at ff_125_1v3_rc_low) and 59 % on the shift (10.3 mV at ss_m40_1v3). They are the same as before the reroute, on commit a752ee1. Before the redraw, on commit 866e5cf, they were 9.92, 122 uS, 108.7 uA and 10.3 mV.
 
 The extraction is of capacitance only (``parasitics = "c"``), so the wires add no resistance. signoff runs no antenna rules, and the cell has not been checked for antennas by any other means.
 
@@ -146,20 +180,23 @@ Gain prediction
 Node capacitance
 ----------------
 
-The bench ``benches/node_cap.sp`` drives each node with an AC current at 1 GHz, with both halves at their trip points, and takes the capacitance from the imaginary part of the node's admittance. ``tests/test_node_cap.py`` runs it at tt on the schematic and on the extracted netlist and holds the two within 25 %. They are still far apart, so the test is a listed miss. The figures below are from the test's run on commit a752ee1.
+The bench ``benches/node_cap.sp`` drives each node with an AC current at 1 GHz, with both halves at their trip points, and takes the capacitance from the imaginary part of the node's admittance. ``tests/test_node_cap.py`` runs it at tt on the schematic and on the extracted netlist and holds the two within 25 %. They are still far apart, so the test is a listed miss. The figures below are from ``signoff sim signoff/offset_comparator.toml node_cap --corner tt``, with and without ``--schematic``, on commit a752ee1 and, after the reroute, on commit 59c2b06.
 
 .. list-table::
    :header-rows: 1
 
    * - node
      - schematic (fF)
-     - extracted (fF)
+     - extracted, a752ee1 (fF)
+     - extracted, 59c2b06 (fF)
    * - out_a, out_b
      - 62.4
      - 101.4
+     - 85.7
    * - hdr_a, hdr_b
      - 85.1
      - 108.6
+     - 108.2
 
 Before the redraw, on commit dbba596, out_a was 62.8 fF against 134.1 fF and hdr_a 93.6 fF against 169.8 fF (``signoff sim signoff/offset_comparator.toml node_cap --corner tt``, with and without ``--schematic``). Part of that gap was Magic giving each shorted dummy the whole diffusion of its net once more, and shorted dummies now sit on vdd and vss only. The rest is the wiring of the tracks and trunks, which no schematic holds. On out_a of commit a752ee1 it adds 7.9 fF to vdd, 11.6 fF to vss, 8.2 fF to hdr_a and 11.6 fF to in_a. These are the couplings of the next table less those of ``signoff sim signoff/offset_comparator.toml node_coupling --schematic --corner tt`` on the same commit.
 
@@ -249,9 +286,90 @@ The bench ``benches/node_coupling.sp`` holds in, out and hdr of both halves at t
      - 158.1
      - 0.0
 
-Between the halves, before the redraw, in_a to in_b was 7.1 fF, out_a to out_b 1.8 fF and hdr_a to hdr_b 5.9 fF, because the amplifier devices of both halves shared their rows. After it they are below 0.5 fF (hdr_a to hdr_b is 0.43 fF, through the shared bias net). The after columns agree to 0.01 fF, and ``tests/test_node_coupling.py`` holds every pair within 1 % (or 0.05 fF) on the extracted netlist. The redraw raises the coupling from in to out by 3.8 fF, to 11.6 fF of wiring on top of the devices' 101.3 fF. Its tracks have not been reordered to bring that down.
+Between the halves, before the redraw, in_a to in_b was 7.1 fF, out_a to out_b 1.8 fF and hdr_a to hdr_b 5.9 fF, because the amplifier devices of both halves shared their rows. After it they are below 0.5 fF (hdr_a to hdr_b is 0.43 fF, through the shared bias net). The after columns agree to 0.01 fF, and ``tests/test_node_coupling.py`` holds every pair within 1 % (or 0.05 fF) on the extracted netlist. The redraw raised the coupling from in to out by 3.8 fF, to 11.6 fF of wiring on top of the devices' 101.3 fF. The reroute of the next section brings the wiring down to 4.95 fF.
 
 On the schematic the same bench gives 101.3 fF from in_a to out_a at tt. The amplifier devices are the only path there, and the sum of their gate-to-drain transcapacitance and overlap from the operating point (``benches/amplifier_op.sp``) is 101.4 fF. Both figures are from the run of ``tests/test_node_coupling.py`` on commit a752ee1, which holds the two within 5 %.
+
+Input and output wiring
+-----------------------
+
+In the mirrored layout of commit d373860 the input and output of each half ran on neighbouring met2 tracks, 0.2 um apart, on the gate side of both device rows, and every gate strap of the amplifier crossed the output track in met1. The extraction put 11.5 fF between in_a and out_a, and the Miller effect multiplies a coupling from input to output by 1 + A. The reroute of commit e19b343 (the Layout section above) moves every output track to the source and drain side, joins each load's gate at its own drain, keeps met1 off the output stripes beside the gates, and moves the trunks off the n-tap ring with a vss shield beside the input trunk.
+
+The figures below come from ``signoff sim signoff/offset_comparator.toml node_coupling node_cap amplifier_input --corner tt,ss_m40_1v1,ff_125_1v3``, with ``--schematic`` for the schematic and without it for the extracted netlist, on commit d373860 (before) and on commit 59c2b06 (after), which draws the layout of e19b343. The schematic netlist is the same at both commits, and so are its figures. Couplings and node capacitances are those of half a at tt, and half b agrees with it to 0.01 fF at both commits.
+
+.. list-table::
+   :header-rows: 1
+
+   * - quantity (fF)
+     - schematic
+     - extracted, before
+     - extracted, after
+   * - in to out
+     - 101.31
+     - 112.93
+     - 106.26
+   * - in to out, extracted less schematic
+     -
+     - 11.62
+     - 4.95
+   * - in
+     - 356.2
+     - 381.5
+     - 375.8
+   * - out
+     - 61.7
+     - 101.1
+     - 85.1
+   * - hdr
+     - 84.0
+     - 106.6
+     - 106.1
+   * - out to hdr
+     - 0.0
+     - 8.18
+     - 5.76
+   * - out to vdd
+     - 23.8
+     - 31.8
+     - 26.9
+   * - out to vss
+     - 19.7
+     - 31.4
+     - 29.5
+
+The wiring between input and output of each half falls from 11.62 fF to 4.95 fF, inside the aim of 6 fF. ``tests/test_node_coupling.py`` holds it at 5.2 fF or less in both halves at tt. ``signoff extract signoff/offset_comparator.toml amplifier_pair`` gives 11.46 fF between in_a and out_a before and 4.79 fF after. An intermediate layout of this change, with the tracks and trunks already moved but met1 still along the whole output stripes, gave 6.59 fF in the same extraction of the working tree (not committed), so about 1.8 fF of the gain came from the shorter met1 on the output stripes. The resistor's bias track no longer runs next to an output track, and its coupling to out_a falls from 1.61 fF to 0.09 fF in the same extractions. The crossing rule of the layout check, as of commit e88b677, finds 52 crossings of in over out on the layout of d373860 (48 met1 gate straps over out tracks and 4 met2 tracks under the out trunks) and none on that of e19b343.
+
+The input capacitance at the trip point is ``cin_ff`` of ``benches/amplifier_input.sp``, Miller part included.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - schematic (fF)
+     - extracted, before (fF)
+     - before / schematic
+     - extracted, after (fF)
+     - after / schematic
+   * - tt
+     - 550.4
+     - 715.0
+     - 1.30
+     - 627.2
+     - 1.14
+   * - ss_m40_1v1
+     - 721.2
+     - 1010.4
+     - 1.40
+     - 847.8
+     - 1.18
+   * - ff_125_1v3
+     - 546.9
+     - 692.3
+     - 1.27
+     - 616.3
+     - 1.13
+
+The extracted input capacitance now lies within 20 % of the schematic's at all three corners, against 27 % to 40 % before. Most of the 127 fF that remains at ss_m40_1v1 is the 4.95 fF of wiring multiplied by 1 + A, since (1 + 23.5) x 4.95 fF is 121 fF. The rest of the wiring on out (23 fF against the schematic at tt) is to vss, vdd and hdr, and ``tests/test_node_cap.py`` still fails on it.
 
 Mismatch and seconds per run
 ----------------------------

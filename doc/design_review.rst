@@ -97,8 +97,8 @@ The reviews worked their failing cases with runs of their own, on test circuits 
      - The wiring between input and output adds 27 % to 40 % to the amplifier's input capacitance, because in_a and out_a run on neighbouring met2 tracks in each device row and every gate strap of in_a crosses out_a in met1, and the Miller effect multiplies that coupling by 1 + A. On the extracted cell of commit d373860 the input capacitance is 715 fF at tt, 1010 fF at ss_m40_1v1 and 692 fF at ff_125_1v3, against 550 fF, 721 fF and 547 fF on the schematic (``signoff sim signoff/offset_comparator.toml amplifier_input --corner tt,ss_m40_1v1,ff_125_1v3``, with and without ``--schematic``). In the review's two-phase study with C1 = 1 pF, C2 = 0.5 pF and ideal switches, 2A on the extracted cell fell to 11.94 at ff, 125 C, 1.3 V, below the gain row. That study's runs are not recorded in the project.
      - high
      - Layout: the gate straps reach an input track on one side of each row and the drains an output track on the other, with a supply track between any input and output tracks that must run side by side, done in the router for any sizes. Engine: the solver predicts the drawn cell, with each node's wiring capacitance and coupling taken from the cell's last extraction, and the search and the two-phase study use the extracted cell.
-     - Layout: the extracted in-to-out coupling of each half in ``tests/test_node_coupling.py``, and the crossing finding of the layout check, which reports an input strap across an output track. Engine: the issue "Repairs before the search, part 2: the engine predicts the drawn cell, reads multi-finger devices right, and holds at its limits".
-     - open
+     - Layout: the extracted in-to-out coupling of each half in ``tests/test_node_coupling.py``, held at 5.2 fF or less at tt, and the crossing finding of the layout check, which reports an input strap across an output track (``tests/test_layout_check.py``). After the reroute of commit e19b343 the wiring between in_a and out_a is 4.95 fF against 11.62 fF before, and the extracted input capacitance is 1.14, 1.18 and 1.13 times the schematic's at tt, ss_m40_1v1 and ff_125_1v3 against 1.30, 1.40 and 1.27 (``doc/amplifier_pair.rst``, section "Input and output wiring"). Engine: the issue "Repairs before the search, part 2: the engine predicts the drawn cell, reads multi-finger devices right, and holds at its limits".
+     - layout part closed; engine part open
    * - R15
      - The tables' body-bias axis ends at 0.6 V, inside the operating range. With the sizes of the third study in "Offset-cancelled comparator on SKY130 at 1.2 V", section "The first block and what it showed", the solve at plus and minus 18 mV at ff_125_1v3 drives the amplifier PMOS body bias to 0.604 V, the whole corner is dropped, and ``wharf amplifier --corner all`` stops at corner 13 of 25. These figures are from the review's runs, which are not recorded in the project.
      - medium
@@ -127,8 +127,8 @@ The reviews worked their failing cases with runs of their own, on test circuits 
      - The layout check excepts every vdd, vss and bias shape anywhere in the cell from the mirror XOR, so an open between one load PMOS source and vdd passes it (LVS finds that one). A header of one half widened by 1 % with its implants kept clean passes DRC and LVS, which allows 1 % in size, although it moves that half's current and trip point. Both come from the review's random draw of 24 one-sided layout faults, whose runs are not recorded in the project.
      - medium
      - The shared nets excepted only inside a band about the axis that the cell module gives, the supply straps and taps of both halves held to mirror like any other shape, and the bias resistor's straps listed in the cell module as a known exception with its reason.
-     - the band rule of the layout check (``make check-layout`` in ``.ci/run``), and the planted one-sided header fault, a ``[[fault]]`` entry in ``signoff/amplifier_pair.toml`` that ``make check-layout`` must report in ``signoff run``
-     - open
+     - the band rule of the layout check (``make check-layout`` in ``.ci/run``), with ``tests/test_layout_check.py``, where an open between half a's load PMOS source and vdd and each of 20 met1 shapes of half a deleted one at a time are flagged, and the planted one-sided header fault ``wide_header``, a ``[[fault]]`` entry in ``signoff/amplifier_pair.toml`` that ``make check-layout`` reports in the sign-off run on commit 59c2b06. The known limits of the check are listed in ``doc/amplifier_pair.rst``, section "Layout check".
+     - closed
 
 Second review
 -------------

@@ -43,19 +43,12 @@ def test_garbled_table_file_is_named(tmp_path, name, garble):
     assert "pickle" not in message
 
 
-def test_cut_meta_file_is_rebuilt(tmp_path):
+@pytest.mark.parametrize("name, keep", [("meta.npz", 300), ("values.npy", 1000)])
+def test_cut_table_file_is_rebuilt(tmp_path, name, keep):
     folder = _table_copy(tmp_path)
-    _cut(folder / "meta.npz", 300)
+    _cut(folder / name, keep)
     reason = build.stale("nfet_01v8_lvt", "tt", 27, tmp_path)
-    print("   a cut meta.npz reads as", reason)
-    assert reason == "garbled"
-
-
-def test_cut_values_file_is_rebuilt(tmp_path):
-    folder = _table_copy(tmp_path)
-    _cut(folder / "values.npy", 1000)
-    reason = build.stale("nfet_01v8_lvt", "tt", 27, tmp_path)
-    print("   a cut values.npy reads as", reason)
+    print(f"   a cut {name} reads as", reason)
     assert reason == "garbled"
 
 

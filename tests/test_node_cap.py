@@ -10,7 +10,7 @@ FIGURES = [f"cap_{node}_ff" for node in NODES]
 
 @pytest.mark.xfail(strict=True, raises=AssertionError, reason=(
     "listed miss: the extracted nodes carry the met1 and met2 wiring of their tracks and trunks, which no "
-    "schematic holds, so at tt out_a is 62.4 fF against 101.4 fF and hdr_a 85.1 fF against 108.6 fF"))
+    "schematic holds, so at tt out_a is 62.4 fF against 85.7 fF and hdr_a 85.1 fF against 108.2 fF"))
 def test_schematic_and_extracted_node_capacitance(tmp_path):
     needed = {"node_cap": FIGURES}
     schematic = simulate("signoff/offset_comparator.toml", ["node_cap"], "tt", tmp_path / "schematic", needed)

@@ -15,7 +15,7 @@ PAIRS += [("c_in_a_out_b_ff", "c_out_a_in_b_ff")]
 FLOOR_FF = 0.05
 
 # Wiring between the input and output of each half at tt, extracted less schematic, a little above
-# the figure that the reroute reached
+# the 4.95 fF that the reroute reached (11.62 fF before it), both in signoff sim runs named in the datasheet
 WIRING_IN_OUT_FF = 5.2
 
 

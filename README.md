@@ -44,15 +44,14 @@ The Python packages are numpy, scipy, jinja2 and klayout, with pytest for the te
 
 ### Wall times
 
-These are the wall times of the commands on two cores, measured on a clean clone of commit d373860 with the working-tree changes of issue 14, pinned with `taskset -c 6,7` and run with an empty HOME. Other runs shared the machine's other cores at the same time.
+The times below are the stage wall times of `.ci/run` on a clean clone of commit 59c2b06, pinned to two cores with `taskset -c 0,1` and run with an empty HOME, while other runs used the machine's other cores. `.ci/run` runs the same steps as the two commands, so `make` takes about the install, netlist, layout and sign-off stages, and `make test` on a fresh machine the table and test stages.
 
-| command | wall time |
-|---|---|
-| `make` on a fresh clone | 274 s |
-| `make tables` from nothing | 486 s |
-| `make test` with the tables built | 386 s |
-
-A `make test` on a fresh clone therefore takes the sum of the last two.
+| command | stages of `.ci/run` | wall time |
+|---|---|---|
+| `make` | install, netlists, layouts, signoff run | 185 s |
+| `make tables` from nothing | device tables | 402 s |
+| `make test` with the tables built | tests | 365 s |
+| `.ci/run`, whole | every stage | 952 s |
 
 ### ngspice processes
 
