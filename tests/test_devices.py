@@ -199,6 +199,55 @@ def test_garbled_raw_file_fails(tmp_path):
         build.read_raw(tmp_path / "missing.raw", ["a"])
 
 
+def _cut(path, keep):
+    path.write_bytes(path.read_bytes()[:keep])
+
+
+@pytest.mark.parametrize("name, garble", [
+    ("meta.npz", lambda path: path.write_bytes(b"not a table")),
+    ("meta.npz", lambda path: _cut(path, 300)),
+    ("values.npy", lambda path: path.write_bytes(b"not a table")),
+    ("values.npy", lambda path: _cut(path, 1000)),
+])
+def test_garbled_table_file_is_named(tmp_path, name, garble):
+    folder = _table_copy(tmp_path)
+    garble(folder / name)
+    with pytest.raises(DeviceError) as error:
+        Table("nfet_01v8_lvt", "tt", 27, tmp_path)
+    message = str(error.value)
+    print("  ", message)
+    assert f"{folder / name} is garbled" in message
+    assert "`make tables` rebuilds it" in message
+    assert "pickle" not in message
+
+
+@pytest.mark.parametrize("name, keep", [("meta.npz", 300), ("values.npy", 1000)])
+def test_cut_table_file_is_rebuilt(tmp_path, name, keep):
+    folder = _table_copy(tmp_path)
+    _cut(folder / name, keep)
+    reason = build.stale("nfet_01v8_lvt", "tt", 27, tmp_path)
+    print(f"   a cut {name} reads as", reason)
+    assert reason == "garbled"
+
+
+def test_cut_mismatch_fit_is_rebuilt(tmp_path):
+    path = tmp_path / "mismatch" / "nfet_01v8_lvt.npz"
+    path.parent.mkdir()
+    path.write_bytes((TABLES / "mismatch" / "nfet_01v8_lvt.npz").read_bytes()[:200])
+    reason = mismatch.stale("nfet_01v8_lvt", tmp_path)
+    print("   a cut mismatch fit reads as", reason)
+    assert reason == "garbled"
+
+
+def test_cut_resistor_fit_is_rebuilt(tmp_path):
+    path = resistor.path_of(tmp_path, "nom", 27)
+    path.parent.mkdir()
+    path.write_bytes(resistor.path_of(TABLES, "nom", 27).read_bytes()[:200])
+    reason = resistor.stale("nom", 27, tmp_path)
+    print("   a cut resistor fit reads as", reason)
+    assert reason == "garbled"
+
+
 def test_mismatch_fit_against_forty_separate_runs(tmp_path, monkeypatch):
     kinds = ("nfet_01v8_lvt", "pfet_01v8_lvt")
     samples = 40
