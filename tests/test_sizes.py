@@ -1,10 +1,12 @@
 """Sizes file reader"""
 
 from pathlib import Path
+from types import SimpleNamespace
 
 import pytest
 
 from wharf import sizes
+from wharf.cells import CellError, amplifier_pair
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests/cases/sizes"
@@ -37,6 +39,87 @@ def test_topology_sizes_load():
     print("   stacks", stacked["load.nmos"].stack, stacked["load.pmos"].stack)
     assert stacked["load.nmos"].stack == stacked["load.pmos"].stack == 3
     assert stacked["amplifier.nmos"].stack == 1
+
+
+@pytest.mark.parametrize("path", sorted(
+    path for pattern in ("targets/*.sizes.toml", "study/**/*.sizes.toml", "tests/cases/*.sizes.toml")
+    for path in ROOT.glob(pattern)), ids=lambda path: str(path.relative_to(ROOT)))
+def test_every_sizes_file_loads(path):
+    print("reading", path.relative_to(ROOT))
+    table = sizes.load(path)
+    print("   load stacks", table["load.nmos"].stack, table["load.pmos"].stack)
+
+
+@pytest.mark.parametrize("case, stacks, resistors", [
+    ("unused_resistor.toml", (1, 1), ["bias.resistor", "load.resistor"]),
+    ("deep_stack.toml", (10, 3), ["bias.resistor", "load.resistor"]),
+    ("deep_stack_swapped.toml", (3, 10), ["bias.resistor", "load.resistor"]),
+])
+def test_stacks_and_unused_resistor_load(case, stacks, resistors):
+    print("reading", case)
+    table = sizes.load(CASES / case)
+    found = (table["load.nmos"].stack, table["load.pmos"].stack)
+    print("   load stacks", *found, "resistors", ", ".join(sorted(table.resistors)))
+    assert found == stacks
+    assert sorted(table.resistors) == resistors
+    assert table["amplifier.nmos"].stack == table["header.pmos"].stack == 1
+
+
+@pytest.mark.parametrize("case, field, words", [
+    ("misspelt_key.toml", "amplifier.nmos.widht", "unknown key; amplifier.nmos takes device, w, l, fingers"),
+    ("misplaced_stack.toml", "amplifier.nmos.stack",
+     "unknown key; amplifier.nmos takes device, w, l, fingers; stack belongs in load.nmos, load.pmos"),
+    ("misspelt_table.toml", "load.nmso",
+     "unknown table; load takes nmos, pmos, resistor, source; load.nmos is missing"),
+    ("misspelt_group.toml", "ampliifer", "unknown table; the top level takes amplifier, load, header, bias, topology; "
+     "amplifier is missing"),
+    ("unknown_table.toml", "supply", "unknown table; the top level takes amplifier, load, header, bias, topology"),
+    ("unknown_top_level_key.toml", "supply", "unknown key; the top level takes"),
+    ("value_for_slot.toml", "header.pmos",
+     "the value 20.0 where a table is wanted; header.pmos takes device, w, l, fingers"),
+    ("value_for_group.toml", "amplifier", "the value 3 where a table is wanted; amplifier takes nmos, pmos"),
+    ("table_for_choice.toml", "topology.header",
+     "a table where a value is wanted; topology.header takes one of each_half, shared"),
+    ("resistor_unknown_key.toml", "bias.resistor.segment", "unknown key; bias.resistor takes device, w, l, segments"),
+    ("unused_resistor_unknown_key.toml", "load.resistor.fingers",
+     "unknown key; load.resistor takes device, w, l, segments; fingers belongs in amplifier.nmos"),
+    ("unused_resistor_width.toml", "load.resistor.w", "0.5 um is not one of the widths"),
+])
+def test_stray_keys_name_file_and_field(case, field, words):
+    message = _refused(case)
+    assert message.startswith(f"{CASES / case}: {field}: ")
+    assert words in message
+
+
+def test_schema_takes_stack_only_in_stacked_slots():
+    schema, optional = sizes._schema([amplifier_pair])
+    print("load takes", ", ".join(schema["load"]), "and may leave out", ", ".join(sorted(optional)))
+    assert list(schema["load"]["nmos"]) == ["device", "w", "l", "fingers", "stack"]
+    assert list(schema["amplifier"]["nmos"]) == ["device", "w", "l", "fingers"]
+    assert list(schema["load"]["resistor"]) == ["device", "w", "l", "segments"]
+    assert schema["topology"]["header"] == ("each_half", "shared")
+    assert optional == {"load.resistor"}
+
+
+@pytest.mark.parametrize("second, words", [
+    (SimpleNamespace(__name__="second", MOS_SLOTS={}, RESISTOR_SLOTS=(), CHOICES={"load": ("vdd", "header")}),
+     "second: load is asked for twice, in two forms"),
+    (SimpleNamespace(__name__="second", MOS_SLOTS={}, RESISTOR_SLOTS=(), CHOICES={"topology.header.kind": ("a",)}),
+     "second: topology.header is both a choice and a table of slots"),
+    (SimpleNamespace(__name__="second", MOS_SLOTS={"load.nmos": "n"}, RESISTOR_SLOTS=(), CHOICES={}),
+     "second: load.nmos is asked for twice, in two forms"),
+])
+def test_cells_that_disagree_on_a_slot_are_refused(second, words):
+    print("placing the slots of", amplifier_pair.NAME, "and", second.__name__)
+    with pytest.raises(CellError) as error:
+        sizes._schema([amplifier_pair, second])
+    print("  ", error.value)
+    assert str(error.value) == words
+
+
+def test_stray_table_is_named_not_missing():
+    message = _refused("misspelt_table.toml")
+    assert ": load.nmos.device: missing" not in message
 
 
 @pytest.mark.parametrize("case, field, words", [

@@ -2,9 +2,11 @@
 
 import dataclasses
 import math
+import re
 from pathlib import Path
 
 from wharf import cells, tables
+from wharf.cells import CellError
 
 MOS_DEVICES = {"nfet_01v8_lvt": "n", "pfet_01v8_lvt": "p"}
 RESISTOR_DEVICES = ("res_xhigh_po",)
@@ -12,6 +14,12 @@ RESISTOR_WIDTHS = (0.35, 0.69, 1.41, 2.85, 5.73)
 MIN_LENGTH = 0.35
 MIN_FINGER_WIDTH = 0.42
 GRID = 0.005
+
+# Keys of each kind of slot, in the order that messages list them
+MOS_KEYS = ("device", "w", "l", "fingers")
+STACK_KEY = "stack"
+RESISTOR_KEYS = ("device", "w", "l", "segments")
+TOP = "the top level"
 
 
 class SizesError(ValueError):
@@ -137,16 +145,116 @@ def _choice(path, table, slot, allowed):
     return value
 
 
+def _name(words):
+    """A dotted field, with any word that is not a bare TOML key quoted."""
+    return ".".join(word if re.fullmatch(tables.BARE, word) else f'"{word}"' for word in words)
+
+
+def _schema(modules):
+    """The tables and values that the registered cells ask for, as nested dicts whose leaves are
+    None for a size and the allowed values for a choice, and the dotted slots that may be left out."""
+    schema, optional = {}, set()
+
+    def place(cell, slot, wanted):
+        *groups, last = slot.split(".")
+        node = schema
+        for depth, word in enumerate(groups, 1):
+            node = node.setdefault(word, {})
+            if not isinstance(node, dict):
+                raise CellError(f"{cell.__name__}: {'.'.join(groups[:depth])} is both a choice and a table of slots")
+        if last in node and node[last] != wanted:
+            raise CellError(f"{cell.__name__}: {slot} is asked for twice, in two forms")
+        node[last] = wanted
+
+    # Place the slots and choices of every cell
+    for cell in modules:
+        stacked = getattr(cell, "STACKED_SLOTS", ())
+        for slot in cell.MOS_SLOTS:
+            keys = MOS_KEYS + (STACK_KEY,) if slot in stacked else MOS_KEYS
+            place(cell, slot, dict.fromkeys(keys))
+        for slot in (*cell.RESISTOR_SLOTS, *getattr(cell, "CHOSEN_RESISTOR_SLOTS", {})):
+            place(cell, slot, dict.fromkeys(RESISTOR_KEYS))
+        for slot, allowed in cell.CHOICES.items():
+            place(cell, slot, tuple(allowed))
+        optional.update(getattr(cell, "CHOSEN_RESISTOR_SLOTS", {}))
+
+    # Keep a slot required when another cell always asks for it
+    optional.difference_update(slot for cell in modules for slot in cell.RESISTOR_SLOTS)
+    return schema, optional
+
+
+def _required(wanted, dotted, optional):
+    """Whether a slot, choice or table of slots must be given."""
+    if dotted in optional:
+        return False
+    if not isinstance(wanted, dict):
+        return True
+    return any(_required(inner, f"{dotted}.{word}", optional) for word, inner in wanted.items())
+
+
+def _places(schema, key, words=()):
+    """The dotted tables that take key, the top level included."""
+    found = [_name(words) if words else TOP] if key in schema else []
+    for word, wanted in schema.items():
+        if isinstance(wanted, dict):
+            found += _places(wanted, key, words + (word,))
+    return found
+
+
+def _shown(value):
+    if isinstance(value, list):
+        return "an array"
+    return f"the value {value!r}"
+
+
+def _refuse_strays(path, table, schema, optional, root=None, words=()):
+    """Refuse the first key, in file order, that no cell asks for or that has the wrong form."""
+    root = schema if root is None else root
+    parent = _name(words) if words else TOP
+    for key, value in table.items():
+        dotted = _name(words + (key,))
+
+        # Name a stray key, where else it belongs, and the known keys missing beside it
+        if key not in schema:
+            what = "unknown table" if isinstance(value, dict) else "unknown key"
+            message = f"{path}: {dotted}: {what}; {parent} takes {', '.join(schema)}"
+            elsewhere = _places(root, key)
+            if elsewhere:
+                message += f"; {key} belongs in {', '.join(elsewhere)}"
+            missing = [_name(words + (word,)) for word, inner in schema.items()
+                       if word not in table and _required(inner, _name(words + (word,)), optional)]
+            if missing:
+                message += f"; {', '.join(missing)} {'is' if len(missing) == 1 else 'are'} missing"
+            raise SizesError(message)
+
+        # Check the form of a known key, then the keys inside a table
+        wanted = schema[key]
+        if isinstance(wanted, dict):
+            if not isinstance(value, dict):
+                raise SizesError(f"{path}: {dotted}: {_shown(value)} where a table is wanted; "
+                                 f"{dotted} takes {', '.join(wanted)}")
+            _refuse_strays(path, value, wanted, optional, root, words + (key,))
+        elif isinstance(value, dict):
+            message = f"{path}: {dotted}: a table where a value is wanted"
+            if wanted:
+                message += f"; {dotted} takes one of {', '.join(wanted)}"
+            raise SizesError(message)
+
+
 def load(path):
     """Read and check a sizes file against the slots of every registered cell."""
     path = Path(path)
     if not path.is_absolute() and not path.exists():
         raise SizesError(f"{path}: no such sizes file, looked for in {path.absolute().parent}")
     table = tables.read(path, SizesError, "sizes file")
+    modules = cells.modules()
     mos, resistors, choices = {}, {}, {}
 
+    # Refuse stray keys first, so that a misspelt table is named instead of reported as missing
+    _refuse_strays(path, table, *_schema(modules))
+
     # Check every slot of every cell
-    for cell in cells.modules():
+    for cell in modules:
         stacked = getattr(cell, "STACKED_SLOTS", ())
         for slot, kind in cell.MOS_SLOTS.items():
             mos[slot] = _mos(path, table, slot, kind, slot in stacked)
