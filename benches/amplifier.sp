@@ -1,9 +1,11 @@
 amplifier_pair open-loop gain, gm, current and swing asymmetry
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../cells/amplifier_pair.spice
+.include conditions.spice
 .param vdd=1.2
 .param diff=0
 .csparam diff={diff}
+.csparam shift_step={shift_step}
 
 xdut in_a out_a in_b out_b vdd vss amplifier_pair
 vsupply vdd 0 {vdd}
@@ -76,6 +78,11 @@ op
 let supply_ua = -i(vsupply) * 1e6
 print supply_ua
 
+* steps about the trip point, 1 mV either side for the gain and the shift step either side for the asymmetry
+let step_low = -shift_step
+set steps = ( $&step_low -1m 0 1m $&shift_step )
+set levels = ( low down centre up high )
+
 * measure each half about its trip point, with the other half mirrored about its own in the differential mode
 set others = ( b a )
 set mirrors = ( $trip_b $trip_a )
@@ -87,8 +94,12 @@ foreach half a b
   let next = $index + 1
   set index = $&next
 
-  * output at trip - 18 mV, -1 mV, 0, +1 mV and +18 mV
-  foreach step -18m -1m 0 1m 18m
+  * output at each step
+  set position = 1
+  foreach label $levels
+    set step = $steps[$position]
+    let next = $position + 1
+    set position = $&next
     let level = $trip + $step
     alter vin_$half dc = $&level
     if diff = 1
@@ -97,7 +108,7 @@ foreach half a b
     end
     op
     let out = v(out_$half)
-    set out_$step = $&out
+    set out_$label = $&out
   end
   alter vin_$half dc = $trip
   if diff = 1
@@ -122,10 +133,10 @@ foreach half a b
   alter itest_$half dc = 0
   alter itest_$other dc = 0
 
-  let gain = ($out_-1m - $out_1m) / 2m
+  let gain = ($out_down - $out_up) / 2m
   let resistance = ($high - $low) / 2e-7
   let gm_us = gain / resistance * 1e6
-  let shift_mv = (($out_-18m + $out_18m) / 2 - $out_0) * 1e3
+  let shift_mv = (($out_low + $out_high) / 2 - $out_centre) * 1e3
   echo half $half trip $trip
   print gain gm_us shift_mv
   set gain_$half = $&gain

@@ -1,9 +1,9 @@
 amplifier_pair input capacitance and gain in phi2
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../cells/amplifier_pair.spice
+.include conditions.spice
 .param vdd=1.2
-.param c2=0.5p
-.param clatch=20f
+.csparam input_frequency={input_frequency}
 
 xdut in_a out_a in_b out_b vdd vss amplifier_pair
 vsupply vdd 0 {vdd}
@@ -12,7 +12,8 @@ vin_a in_a 0 dc 0.6 ac 1
 vin_b in_b 0 dc 0.6 ac 1 180
 
 * output loads
-* The resistors give the latch nodes a DC level. At 10 kHz they are a thousand times the latch capacitance.
+* The resistors give the latch nodes a DC level. At the input frequency they are over a thousand times the
+* impedance of the latch capacitance.
 c2_a out_a latch_a {c2}
 c2_b out_b latch_b {c2}
 clatch_a latch_a 0 {clatch}
@@ -68,7 +69,7 @@ alter vin_a dc = $trips[1]
 alter vin_b dc = $trips[2]
 
 * drive the inputs in opposite directions well below the output pole
-ac lin 1 10k 10k
+ac lin 1 $&input_frequency $&input_frequency
 
 * take Cin from the imaginary part of each input's admittance
 set index = 1
@@ -77,7 +78,7 @@ foreach half a b
   let next = $index + 1
   set index = $&next
   let admittance = -i(vin_$half) / v(in_$half)
-  let cin_ff = imag(admittance) / (2 * pi * 10k) * 1e15
+  let cin_ff = imag(admittance) / (2 * pi * input_frequency) * 1e15
   let ac_gain = mag(v(out_$half) / v(in_$half))
   echo half $half trip $trip
   print cin_ff ac_gain

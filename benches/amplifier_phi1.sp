@@ -1,10 +1,9 @@
 amplifier_pair phi1 node capacitance and settling
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../cells/amplifier_pair.spice
+.include conditions.spice
 .param vdd=1.2
 .param vcm=0.6
-.param c1=1p
-.param c2=0.5p
 .csparam storage={c1 + c2}
 
 xdut in_a out_a in_b out_b vdd vss amplifier_pair

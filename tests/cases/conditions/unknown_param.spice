@@ -1,0 +1,7 @@
+* bench conditions with the supply
+.param shift_step=18m
+.param input_frequency=10k
+.param clatch=20f
+.param c1=1p
+.param c2=0.5p
+.param vdd=1.2
