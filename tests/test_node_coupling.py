@@ -2,6 +2,8 @@
 
 from simulate import simulate
 
+from wharf import wiring as wiring_table
+
 CONFIG = "signoff/offset_comparator.toml"
 OP_FIGURES = ["cdg_n", "cgdo_n", "cdg_p", "cgdo_p"]
 
@@ -17,6 +19,9 @@ FLOOR_FF = 0.05
 # Wiring between the input and output of each half at tt, extracted less schematic, a little above
 # the 4.95 fF that the reroute reached (11.62 fF before it), both in signoff sim runs named in the datasheet
 WIRING_IN_OUT_FF = 5.2
+
+# Largest part by which the table's in-to-out coupling may differ from the measured wiring
+TABLE_SPREAD = 0.15
 
 
 def test_in_to_out_coupling_matches_device_capacitances(tmp_path):
@@ -48,18 +53,38 @@ def test_extracted_halves_match(tmp_path):
     assert not apart, "halves differ after extraction: " + "; ".join(apart)
 
 
+def _apart(listed, measured):
+    return abs(listed - measured) > TABLE_SPREAD * abs(measured)
+
+
+def test_table_spread():
+    cases = [(4.26, 5.0, False), (5.74, 5.0, False), (4.24, 5.0, True), (5.76, 5.0, True), (9.9, 4.95, True),
+             (2.4, 4.95, True), (5.0, 0.0, True)]
+    for listed, measured, apart in cases:
+        print(f"  table {listed} fF against measured {measured} fF: {'apart' if _apart(listed, measured) else 'close'}")
+        assert _apart(listed, measured) == apart
+
+
 def test_extracted_wiring_between_input_and_output(tmp_path):
+    table = wiring_table.load("amplifier_pair")
     needed = {"node_coupling": ["c_in_out_a_ff", "c_in_out_b_ff"]}
     schematic = simulate(CONFIG, ["node_coupling"], "tt", tmp_path / "schematic", needed)["node_coupling"]
     extracted = simulate(CONFIG, ["node_coupling"], "tt", tmp_path / "extracted", needed,
                          schematic=False)["node_coupling"]
 
     # Print both halves before judging either
-    wiring = {}
+    failed = []
     for half in ("a", "b"):
         figure = f"c_in_out_{half}_ff"
-        wiring[half] = extracted[figure] - schematic[figure]
+        wiring = extracted[figure] - schematic[figure]
+        listed = table.between(f"in_{half}", f"out_{half}") / wiring_table.FF
         print(f"  in_{half} to out_{half}: schematic {schematic[figure]:.2f} fF, extracted {extracted[figure]:.2f} fF, "
-              f"wiring {wiring[half]:.2f} fF (at most {WIRING_IN_OUT_FF} fF)")
-    for half, value in wiring.items():
-        assert value <= WIRING_IN_OUT_FF, f"half {half}: {value:.2f} fF of wiring between input and output"
+              f"wiring {wiring:.2f} fF (at most {WIRING_IN_OUT_FF} fF)")
+        print(f"  in_{half} to out_{half}: {table.path.name} {listed:.2f} fF, measured wiring {wiring:.2f} fF, "
+              f"difference {listed - wiring:+.2f} fF (at most {TABLE_SPREAD:.0%} of the measured)")
+        if wiring > WIRING_IN_OUT_FF:
+            failed.append(f"half {half}: {wiring:.2f} fF of wiring between input and output")
+        if _apart(listed, wiring):
+            failed.append(f"half {half}: {table.path.name} lists {listed:.2f} fF between in_{half} and out_{half}, "
+                          f"the bench measures {wiring:.2f} fF of wiring")
+    assert not failed, "; ".join(failed)
