@@ -13,7 +13,7 @@ JOBS ?= $(shell cores=$$(nproc); [ $$cores -gt 4 ] && cores=4; echo $$cores)
 # Worker counts of the table build benchmark, which compares them and so ignores JOBS
 BENCHMARK_JOBS ?= 2 8
 
-.PHONY: all venv tables netlists layouts check-layout signoff test benchmark characterise clean distclean
+.PHONY: all venv tables netlists layouts check-layout wiring signoff test benchmark characterise clean distclean
 
 all: signoff
 
@@ -26,7 +26,7 @@ venv: .venv/.installed
 	.venv/bin/pip install --quiet -e ".[test]"
 	touch $@
 
-# Build the device tables that are missing or stale; each is one ngspice run of about 13 s
+# Build the device tables that are missing or stale; each is one ngspice run of half a minute to a minute
 tables: venv
 	$(PYTHON) -m wharf tables --jobs $(JOBS)
 
@@ -47,6 +47,11 @@ check-layout: layouts
 	@status=0; for cell in $(CELLS); do \
 		$(PYTHON) -m wharf check-layout build/gds/$$cell.gds $$cell || status=1; \
 	done; exit $$status
+
+# Extract the drawn cell and write its wiring table, which wharf amplifier adds to the devices
+wiring: layouts
+	signoff extract $(CONFIG) amplifier_pair
+	$(PYTHON) -m wharf.wiring build/extracted/amplifier_pair.spice amplifier_pair cells/amplifier_pair.wiring.toml
 
 signoff: netlists layouts
 	signoff run $(CONFIG) -j $(JOBS)

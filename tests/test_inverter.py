@@ -8,7 +8,7 @@ import numpy
 import pytest
 
 from simulate import ROOT
-from wharf import corners, inverter, sizes
+from wharf import corners, inverter, sizes, wiring
 from wharf.devices import DeviceError
 
 LIMITS = ROOT / "signoff/offset_comparator.limits.toml"
@@ -20,7 +20,8 @@ CASES = ROOT / "tests/cases"
 def test_gain_and_input_capacitance_by_hand():
     table = sizes.load(SIZES)
     corner = corners.named("tt", LIMITS)
-    solved = inverter.evaluate(table, corner, folder=TABLES, with_mismatch=False).values
+    solved = inverter.evaluate(table, corner, folder=TABLES, with_mismatch=False, schematic=True).values
+    drawn = inverter.evaluate(table, corner, folder=TABLES, with_mismatch=False).values
     _, devices = inverter.operating_point(table, corner, TABLES)
     n, p, ln, lp, h = (devices[name] for name in ("xa_n", "xa_p", "xa_ln", "xa_lp", "xa_h"))
 
@@ -42,8 +43,16 @@ def test_gain_and_input_capacitance_by_hand():
 
     capacitance = (gate_charge(n, 0.0) + gate_charge(p, header)) * 1e15
     print(f"  input capacitance by hand {capacitance:.1f} fF, solver {solved['cin_ff']:.1f} fF")
+
+    # Add the wiring of in_a: to ground, Miller-multiplied to out_a, and to hdr_a that moves with it
+    table = wiring.load("amplifier_pair")
+    added = (table.ground["in_a"] + table.between("in_a", "out_a") * (1 - out)
+             + table.between("in_a", "hdr_a") * (1 - header) + table.between("in_a", "bias")) * 1e15
+    print(f"  wiring adds {added:.1f} fF by hand, {drawn['cin_ff'] - solved['cin_ff']:.1f} fF in the solver")
     assert gain == pytest.approx(solved["gain"], rel=0.01)
     assert capacitance == pytest.approx(solved["cin_ff"], rel=0.02)
+    assert capacitance + added == pytest.approx(drawn["cin_ff"], rel=0.02)
+    assert added > 15
 
 
 def test_corner_not_in_specification():
@@ -100,7 +109,7 @@ def test_command_prints_figures_and_refuses_unknown_corner():
     print(done.stdout, done.stderr)
     assert done.returncode == 0
     names = [line.split(" = ")[0] for line in done.stdout.splitlines()]
-    assert names == list(inverter.FIGURES)
+    assert names == list(inverter.FIGURES) + [f"{name}.sigma" for name in inverter.SPREADS]
     done = subprocess.run([sys.executable, "-m", "wharf", "amplifier", "--corner", "nokit"], cwd=ROOT,
                           capture_output=True, text=True)
     print(done.stderr)
@@ -121,7 +130,22 @@ def test_larger_header_gives_more_current_at_the_fast_corner():
     header = table["header.pmos"]
     wide = dataclasses.replace(header, w=header.w * 1.5, fingers=header.fingers * 3 // 2)
     wider = dataclasses.replace(table, mos={**table.mos, "header.pmos": wide})
-    base = inverter.evaluate(table, corner, folder=TABLES, with_mismatch=False).values["current_ua"]
-    more = inverter.evaluate(wider, corner, folder=TABLES, with_mismatch=False).values["current_ua"]
+    base = inverter.evaluate(table, corner, folder=TABLES, with_mismatch=False).values["supply_ua"]
+    more = inverter.evaluate(wider, corner, folder=TABLES, with_mismatch=False).values["supply_ua"]
     print(f"  current {base:.2f} uA, with a 1.5 times wider header {more:.2f} uA")
     assert more > base * 1.1
+
+
+def test_every_corner_goes_on_past_a_failed_one():
+    # The middle corner's supply drives the amplifier PMOS body bias past the tables
+    done = subprocess.run([sys.executable, "-m", "wharf", "amplifier", "--corner", "all", "--limits",
+                           str(CASES / "limits/one_corner_off_the_tables.toml")], cwd=ROOT, capture_output=True,
+                          text=True)
+    print(done.stdout, done.stderr)
+    assert done.returncode == 1
+    printed = {line.split(".")[0] for line in done.stdout.splitlines() if not line.startswith("#")}
+    assert printed == {"tt", "ss_m40_1v1"}
+    reason = next(line for line in done.stderr.splitlines() if "tt_2v5" in line)
+    for words in ("phi1 operating point", "xa_p", "pfet_01v8_lvt", "VBS from 0 to 0.9"):
+        assert words in reason
+    assert "1 of 3 corners failed: tt_2v5" in done.stderr

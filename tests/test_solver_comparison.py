@@ -1,6 +1,7 @@
 """Amplifier solver against ngspice"""
 
 import csv
+import dataclasses
 import subprocess
 import sys
 
@@ -11,8 +12,6 @@ from simulate import ROOT
 from wharf import corners, inverter, sizes, stock
 
 CORNERS = ("tt", "ss_m40_1v1", "sf_m40_1v1", "ff_125_1v3", "fs_125_1v1")
-MISMATCH_CORNER = "ss_m40_1v1"
-SAMPLES = 40
 LIMITS = ROOT / "signoff/offset_comparator.limits.toml"
 TABLES = ROOT / "build/devices"
 REPORTS = ROOT / "build/study/solver_comparison"
@@ -24,67 +23,90 @@ MISS_BAND = (0.85, 1.18)
 SHIFT_FLOOR_MV = 2.0
 SHIFT_DIFFERENCE_MV = 1.0
 
+
+@dataclasses.dataclass(frozen=True)
+class Netlist:
+    config: str
+    sizes: str
+    folder: str = None
+    schematic: bool = True
+    samples: tuple = ()
+    held: tuple = ()
+
+
+# Each netlist with its mismatch runs (corner, samples) and the figures held to 0.85 to 1.18
 NETLISTS = {
-    "committed cell": ("signoff/offset_comparator.toml", "targets/comparator_1v2.sizes.toml", None),
-    "shared header": ("study/amplifier/shared_header.toml", "study/amplifier/shared_header.sizes.toml",
-                      "build/study/shared_header"),
+    "committed cell": Netlist("signoff/offset_comparator.toml", "targets/comparator_1v2.sizes.toml",
+                              samples=(("tt", 200), ("ss_m40_1v1", 200))),
+    "committed cell extracted": Netlist("signoff/offset_comparator.toml", "targets/comparator_1v2.sizes.toml",
+                                        schematic=False, held=("cin_ff", "gain", "node_ff")),
+    "shared header": Netlist("study/amplifier/shared_header.toml", "study/amplifier/shared_header.sizes.toml",
+                             "build/study/shared_header", samples=(("ss_m40_1v1", 40),)),
 }
 
-# Figure of the solver: bench and its printed name
-BENCH_FIGURES = {
-    "trip_v": ("amplifier", "trip_v"),
-    "current_ua": ("amplifier", "supply_ua"),
-    "gain": ("amplifier", "gain"),
-    "gm_us": ("amplifier", "gm_us"),
-    "shift_mv": ("amplifier", "shift_mv"),
-    "cin_ff": ("amplifier_input", "cin_ff"),
-    "node_ff": ("amplifier_phi1", "node_ff"),
-    "tau_ns": ("amplifier_phi1", "tau_ns"),
+# Bench of each figure, which prints it under the same name
+BENCHES = {
+    "trip_v": "amplifier",
+    "supply_ua": "amplifier",
+    "gain": "amplifier",
+    "gm_us": "amplifier",
+    "shift_mv": "amplifier",
+    "cin_ff": "amplifier_input",
+    "node_ff": "amplifier_phi1",
+    "tau_ns": "amplifier_phi1",
 }
+SPREAD_BENCH = "amplifier"
 
 
-def judge(name, corner, predicted, measured):
-    """The ratio and its verdict: 'fail' outside 0.7 to 1.4, 'miss' outside 0.85 to 1.18, else 'ok'."""
+def judge(name, corner, predicted, measured, held=False):
+    """The ratio and its verdict: 'fail' outside 0.7 to 1.4 (0.85 to 1.18 where held), 'miss' outside
+    0.85 to 1.18, else 'ok'."""
     ratio = predicted / measured if measured else float("inf")
     if name == "shift_mv" and abs(measured) < SHIFT_FLOOR_MV:
         if abs(predicted - measured) > SHIFT_DIFFERENCE_MV:
             return ratio, "fail"
         return ratio, "ok" if MISS_BAND[0] <= ratio <= MISS_BAND[1] else "miss"
-    if not FAIL_BAND[0] <= ratio <= FAIL_BAND[1]:
+    if not (MISS_BAND if held else FAIL_BAND)[0] <= ratio <= (MISS_BAND if held else FAIL_BAND)[1]:
         return ratio, "fail"
     if not MISS_BAND[0] <= ratio <= MISS_BAND[1]:
         return ratio, "miss"
     return ratio, "ok"
 
 
-def measure(label, config, tmp_path):
-    """Bench figures of one netlist at the five corners and the gain-difference sigma over 40 samples."""
+def measure(netlist, tmp_path):
+    """Bench figures of one netlist at the five corners, and the gain-difference sigma of each mismatch run."""
     found = {corner: {} for corner in CORNERS}
-    output, where = simulate.run(config, ["amplifier"], CORNERS, tmp_path / "amplifier", at="diff=1")
+    schematic = netlist.schematic
+    amplifier = [name for name, bench in BENCHES.items() if bench == "amplifier"]
+    output, where = simulate.run(netlist.config, ["amplifier"], CORNERS, tmp_path / "amplifier", at="diff=1",
+                                 schematic=schematic)
     for corner in CORNERS:
-        found[corner].update(simulate.figures(output, ["amplifier"], f"{corner} diff=1.0",
-                                              {"amplifier": ["trip_v", "supply_ua", "gain", "gm_us", "shift_mv"]},
+        found[corner].update(simulate.figures(output, ["amplifier"], f"{corner} diff=1.0", {"amplifier": amplifier},
                                               where)["amplifier"])
-    output, where = simulate.run(config, ["amplifier_input", "amplifier_phi1"], CORNERS, tmp_path / "capacitance")
+    benches = ["amplifier_input", "amplifier_phi1"]
+    needed = {bench: [name for name, owner in BENCHES.items() if owner == bench] for bench in benches}
+    output, where = simulate.run(netlist.config, benches, CORNERS, tmp_path / "capacitance", schematic=schematic)
     for corner in CORNERS:
-        figures = simulate.figures(output, ["amplifier_input", "amplifier_phi1"], corner,
-                                   {"amplifier_input": ["cin_ff"], "amplifier_phi1": ["node_ff", "tau_ns"]}, where)
-        found[corner].update(figures["amplifier_input"])
-        found[corner].update(figures["amplifier_phi1"])
-    output, where = simulate.run(config, ["amplifier"], [MISMATCH_CORNER], tmp_path / "mismatch", at="diff=1",
-                                 samples=SAMPLES)
-    spread = simulate.sigma(output, "amplifier", f"{MISMATCH_CORNER} diff=1.0", "gain_difference_pct", where)
-    return found, spread
+        for figures in simulate.figures(output, benches, corner, needed, where).values():
+            found[corner].update(figures)
+    spreads = {}
+    for corner, samples in netlist.samples:
+        output, where = simulate.run(netlist.config, ["amplifier"], [corner], tmp_path / f"mismatch_{corner}",
+                                     at="diff=1", samples=samples, schematic=schematic)
+        spreads[corner] = simulate.sigma(output, SPREAD_BENCH, f"{corner} diff=1.0", "gain_difference_pct", where)
+    return found, spreads
 
 
-def predict(sizes_path):
-    table = sizes.load(ROOT / sizes_path)
-    return {name: inverter.evaluate(table, corners.named(name, LIMITS), folder=TABLES).values for name in CORNERS}
+def predict(netlist):
+    table = sizes.load(ROOT / netlist.sizes)
+    mismatch = {corner for corner, _ in netlist.samples}
+    return {name: inverter.evaluate(table, corners.named(name, LIMITS), folder=TABLES, with_mismatch=name in mismatch,
+                                    schematic=netlist.schematic) for name in CORNERS}
 
 
-def stock_predict(sizes_path):
+def stock_predict(netlist):
     """The stock gm/ID figures, where the stock method can describe the cell."""
-    table = sizes.load(ROOT / sizes_path)
+    table = sizes.load(ROOT / netlist.sizes)
     try:
         stock.check_topology(table)
     except stock.StockError:
@@ -94,29 +116,31 @@ def stock_predict(sizes_path):
 
 @pytest.mark.parametrize("label", list(NETLISTS))
 def test_solver_against_ngspice(label, tmp_path):
-    config, sizes_path, folder = NETLISTS[label]
-    if folder:
-        subprocess.run([sys.executable, "-m", "wharf", "netlist", sizes_path, folder], cwd=ROOT, check=True)
-    measured, spread = measure(label, config, tmp_path)
-    predicted = predict(sizes_path)
-    reference = stock_predict(sizes_path)
+    netlist = NETLISTS[label]
+    if netlist.folder:
+        subprocess.run([sys.executable, "-m", "wharf", "netlist", netlist.sizes, netlist.folder], cwd=ROOT, check=True)
+    measured, spreads = measure(netlist, tmp_path)
+    predicted = predict(netlist)
+    reference = stock_predict(netlist) if netlist.schematic else None
 
     # Print the whole table before judging any ratio, with the stock method beside where it applies
     rows = []
     for corner in CORNERS:
-        for name, (bench, printed) in BENCH_FIGURES.items():
-            ratio, verdict = judge(name, corner, predicted[corner][name], measured[corner][printed])
+        for name in BENCHES:
+            solver, bench = predicted[corner].values[name], measured[corner][name]
+            ratio, verdict = judge(name, corner, solver, bench, name in netlist.held)
             old = reference[corner].get(name) if reference else None
-            rows.append((corner, name, predicted[corner][name], measured[corner][printed], ratio, verdict, old))
-    mismatch = predicted[MISMATCH_CORNER]["gain_mismatch_pct"]
-    ratio, verdict = judge("gain_mismatch_pct", MISMATCH_CORNER, mismatch, spread)
-    rows.append((MISMATCH_CORNER, "gain_mismatch_pct", mismatch, spread, ratio, verdict, None))
+            rows.append((corner, name, solver, bench, ratio, verdict, old))
+    for corner, spread in spreads.items():
+        solver = predicted[corner].spreads["gain_difference_pct"]
+        ratio, verdict = judge("gain_difference_pct", corner, solver, spread, held=True)
+        rows.append((corner, "gain_difference_pct.sigma", solver, spread, ratio, verdict, None))
     print(f"\n{label}: solver against ngspice (ratio = solver / ngspice), stock gm/ID method beside")
-    print(f"  {'corner':<12} {'figure':<18} {'solver':>10} {'ngspice':>10} {'ratio':>7}   {'stock':>10} {'ratio':>7}")
+    print(f"  {'corner':<12} {'figure':<26} {'solver':>10} {'ngspice':>10} {'ratio':>7}   {'stock':>10} {'ratio':>7}")
     for corner, name, solver, bench, ratio, verdict, old in rows:
         flag = "" if verdict == "ok" else verdict.upper()
         beside = f"{old:>10.4g} {old / bench:>7.3f}" if old is not None else f"{'':>10} {'':>7}"
-        print(f"  {corner:<12} {name:<18} {solver:>10.4g} {bench:>10.4g} {ratio:>7.3f}   {beside} {flag}")
+        print(f"  {corner:<12} {name:<26} {solver:>10.4g} {bench:>10.4g} {ratio:>7.3f}   {beside} {flag}")
 
     # Keep the table for the report
     REPORTS.mkdir(parents=True, exist_ok=True)
@@ -132,7 +156,7 @@ def test_solver_against_ngspice(label, tmp_path):
     print(f"  listed misses outside {MISS_BAND[0]} to {MISS_BAND[1]}: {', '.join(misses) or 'none'}")
     failures = [f"{corner} {name} {solver:.4g} against {bench:.4g} (ratio {ratio:.3f})"
                 for corner, name, solver, bench, ratio, verdict, _ in rows if verdict == "fail"]
-    assert not failures, f"{label}: outside {FAIL_BAND[0]} to {FAIL_BAND[1]}: " + "; ".join(failures)
+    assert not failures, f"{label}: outside its band: " + "; ".join(failures)
 
 
 @pytest.mark.parametrize("name, predicted, measured, verdict", [
@@ -153,4 +177,11 @@ def test_solver_against_ngspice(label, tmp_path):
 def test_judge_bands(name, predicted, measured, verdict):
     ratio, found = judge(name, "tt", predicted, measured)
     print(f"  {name} {predicted} against {measured}: ratio {ratio:.3f}, {found}")
+    assert found == verdict
+
+
+@pytest.mark.parametrize("predicted, verdict", [(1.19, "fail"), (1.17, "ok"), (0.84, "fail"), (0.86, "ok")])
+def test_held_figures_fail_outside_the_narrow_band(predicted, verdict):
+    ratio, found = judge("cin_ff", "tt", predicted, 1.0, held=True)
+    print(f"  cin_ff {predicted} against 1.0, held: ratio {ratio:.3f}, {found}")
     assert found == verdict

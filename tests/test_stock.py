@@ -7,7 +7,7 @@ import pytest
 
 from wharf import corners, sizes, stock
 from wharf.devices import SAVED, resistor
-from wharf.devices.table import INDEX, load
+from wharf.devices.lookup import INDEX, lookup
 
 ROOT = Path(__file__).resolve().parents[1]
 FOLDER = str(ROOT / "build/devices")
@@ -17,8 +17,8 @@ TARGET = ROOT / "targets/comparator_1v2.sizes.toml"
 
 def _values(table, slot, corner, vgs, vds):
     size = table[slot]
-    block = load(size.device, corner.process, corner.temperature, FOLDER).at(size.l, size.w / size.fingers)
-    row = block.evaluate(vgs, vds, 0.0)[0] * size.fingers
+    device = lookup(size.device, corner.process, corner.temperature, FOLDER).instance(size.w, size.l, size.fingers)
+    row = device.evaluate(vgs, vds)[0]
     return {name: row[INDEX[name]] for name in SAVED}
 
 

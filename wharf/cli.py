@@ -4,9 +4,10 @@ import argparse
 import sys
 from pathlib import Path
 
-from wharf import cells, corners, inverter, netlist, sizes
-from wharf.devices import DEFAULT_FOLDER, DeviceError
+from wharf import cells, conditions, corners, inverter, netlist, sizes, wiring
+from wharf.devices import DEFAULT_FOLDER, KINDS, PROCESSES, TEMPERATURES, DeviceError
 from wharf.devices import build as device_build
+from wharf.devices.lookup import lookup
 from wharf.layout import LayoutError, check, tech
 
 DEFAULT_SIZES = "targets/comparator_1v2.sizes.toml"
@@ -74,20 +75,39 @@ def _amplifier(arguments):
     table = sizes.load(arguments.sizes)
     every = corners.read(arguments.limits)
     chosen = every if arguments.corner == "all" else [corners.named(arguments.corner, arguments.limits)]
-    failed = 0
+    failed = []
     for number, corner in enumerate(chosen, 1):
         if len(chosen) > 1:
             print(f"# corner {corner.name} ({number}/{len(chosen)})", flush=True)
         try:
-            figures = inverter.evaluate(table, corner, arguments.c1, arguments.c2, arguments.tables)
+            figures = inverter.evaluate(table, corner, arguments.c1, arguments.c2, arguments.tables,
+                                        schematic=arguments.schematic)
         except inverter.SolveError as error:
-            print(f"wharf amplifier: {error}", file=sys.stderr)
-            failed += 1
+            print(f"wharf amplifier: {error}", file=sys.stderr, flush=True)
+            failed.append(corner.name)
+            continue
+        except DeviceError as error:
+            print(f"wharf amplifier: {corner.name}: {error}", file=sys.stderr, flush=True)
+            failed.append(corner.name)
             continue
         prefix = f"{corner.name}." if len(chosen) > 1 else ""
         for line in figures.lines():
-            print(prefix + line)
+            print(prefix + line, flush=True)
+    if failed and len(chosen) > 1:
+        print(f"wharf amplifier: {len(failed)} of {len(chosen)} corners failed: {', '.join(failed)}", file=sys.stderr)
     return 1 if failed else 0
+
+
+def _device(arguments):
+    _check_defaults(arguments, (("tables", str(DEFAULT_FOLDER), "table folder"),))
+    name = arguments.model.removeprefix("sky130_fd_pr__")
+    instance = lookup(name, arguments.corner, arguments.temp, arguments.tables).instance(arguments.w, arguments.l,
+                                                                                        arguments.nf)
+    point = instance.at(arguments.vgs, arguments.vds, arguments.vbs)
+    gate = point["cgg"] + point["cgdo"] + point["cgso"]
+    for label, value in (("id_ua", point["id"] * 1e6), ("gm_us", point["gm"] * 1e6), ("gds_us", point["gds"] * 1e6),
+                         ("cgg_ff", gate * 1e15)):
+        print(f"{label} = {value:.6g}")
 
 
 def main(argv=None):
@@ -121,18 +141,35 @@ def main(argv=None):
 
     solve = commands.add_parser("amplifier", help="solve the amplifier pair at its trip point and print its figures")
     solve.add_argument("--corner", required=True, help="a corner of the specification by name, or all")
-    solve.add_argument("--c1", type=_capacitance, default=inverter.DEFAULT_C1, help="input storage capacitor (default 1p)")
-    solve.add_argument("--c2", type=_capacitance, default=inverter.DEFAULT_C2, help="output storage capacitor (default 0.5p)")
+    solve.add_argument("--c1", type=_capacitance, help="input storage capacitor (default c1 of benches/conditions.spice)")
+    solve.add_argument("--c2", type=_capacitance, help="output storage capacitor (default c2 of benches/conditions.spice)")
+    solve.add_argument("--schematic", action="store_true", help="predict the schematic, without the wiring of the "
+                                                                "cell's last extraction")
     solve.add_argument("--sizes", default=DEFAULT_SIZES, help=f"sizes file (default {DEFAULT_SIZES})")
     solve.add_argument("--limits", default=str(corners.DEFAULT_LIMITS), help="specification with the corners")
     solve.add_argument("--tables", default=str(DEFAULT_FOLDER), help="table folder (default build/devices)")
     solve.set_defaults(action=_amplifier)
 
+    device = commands.add_parser("device", help="look one device up in the tables, as drawn with its fingers")
+    device.add_argument("model", help=f"device, one of {', '.join(KINDS)}")
+    device.add_argument("--corner", required=True, choices=PROCESSES, help="process corner")
+    device.add_argument("--temp", required=True, type=int, choices=TEMPERATURES, help="temperature in C")
+    device.add_argument("--w", required=True, type=float, help="total width of all fingers in um")
+    device.add_argument("--l", required=True, type=float, help="length in um")
+    device.add_argument("--nf", required=True, type=int, help="fingers")
+    device.add_argument("--vgs", required=True, type=float, help="VGS of an NMOS or VSG of a PMOS, in V")
+    device.add_argument("--vds", required=True, type=float, help="VDS of an NMOS or VSD of a PMOS, in V")
+    device.add_argument("--vbs", default=0.0, type=float, help="reverse body bias as a positive number, VSB of an "
+                                                               "NMOS or VBS of a PMOS, in V (default 0)")
+    device.add_argument("--tables", default=str(DEFAULT_FOLDER), help="table folder (default build/devices)")
+    device.set_defaults(action=_device)
+
     arguments = parser.parse_args(argv)
     try:
         status = arguments.action(arguments)
     except (DefaultPathError, sizes.SizesError, tech.TechError, cells.CellError, netlist.NetlistError, LayoutError,
-            check.CheckError, corners.CornerError, DeviceError, inverter.SolveError) as error:
+            check.CheckError, corners.CornerError, DeviceError, inverter.SolveError, conditions.ConditionsError,
+            wiring.WiringError) as error:
         print(f"wharf {arguments.command}: {error}", file=sys.stderr)
         return 1
     return status or 0

@@ -1,25 +1,24 @@
 """Amplifier solver"""
 
 import dataclasses
+import functools
 import math
 
 import numpy
 
+from wharf import conditions, wiring
 from wharf.cells import amplifier_pair
-from wharf.devices import DEFAULT_FOLDER, KINDS, DeviceError, mismatch, resistor
-from wharf.devices.table import INDEX, LOGGED, Group
-from wharf.devices.table import load as load_table
+from wharf.devices import DEFAULT_FOLDER, DEFAULT_KIT, KINDS, DeviceError, resistor
+from wharf.devices.lookup import INDEX, Bank, lookup
 
-STEP = 0.018
-INPUT_FREQUENCY = 1e4
 NODE_FREQUENCY = 1e3
-DEFAULT_C1 = 1e-12
-DEFAULT_C2 = 0.5e-12
-LATCH_LOAD = 20e-15
 MAX_ITERATIONS = 200
 MAX_STEP = 0.1
 TOLERANCE = 1e-8
-FIGURES = ("trip_v", "current_ua", "gain", "gm_us", "shift_mv", "cin_ff", "node_ff", "tau_ns", "gain_mismatch_pct")
+
+# Figures by the names that the benches print; the gain difference is given as its mismatch sigma
+FIGURES = ("trip_v", "supply_ua", "gain", "gm_us", "shift_mv", "cin_ff", "node_ff", "tau_ns")
+SPREADS = ("gain_difference_pct",)
 
 
 class SolveError(ValueError):
@@ -43,12 +42,12 @@ class Mos:
 
 @dataclasses.dataclass
 class Resistor:
+    """One segment of a poly resistor."""
     name: str
     first: str
     second: str
     width: float
     length: float
-    segments: int
 
 
 @dataclasses.dataclass
@@ -64,64 +63,45 @@ def circuit(table):
     for device in amplifier_pair.devices(table).values():
         size = table[device.slot]
         half = device.name[1] if device.name[:3] in ("xa_", "xb_") else ""
-        devices.append(Mos(device.name, size.device, size.w / size.fingers, size.l, size.fingers, device.drain,
-                           device.gate, device.source, device.bulk, half, device.slot))
-    if table["topology.load_resistor"] == "series":
-        size = table["load.resistor"]
-        for half in ("a", "b"):
-            resistors.append(Resistor(f"x{half}_rl", f"out_{half}", amplifier_pair.load_node(table, half), size.w,
-                                      size.l, size.segments))
-    size = table["bias.resistor"]
-    resistors.append(Resistor("xbias_r", "bias", "vss", size.w, size.l, size.segments))
+        devices.append(Mos(device.name, size.device, size.w, size.l, size.fingers, device.drain, device.gate,
+                           device.source, device.bulk, half, device.slot))
+    for name, start, end, inner, size in amplifier_pair.resistor_chains(table).values():
+        nodes = [start] + [inner.format(number) for number in range(1, size.segments)] + [end]
+        resistors += [Resistor(f"{name}{number}", nodes[number - 1], nodes[number], size.w, size.segment_length)
+                      for number in range(1, size.segments + 1)]
     return Circuit(devices, resistors)
 
 
-class Bank:
-    """Every device of the circuit at one corner, evaluated together."""
-
-    def __init__(self, devices, corner, folder):
-        self.devices = devices
-        self.groups = []
-        members_of = {}
-        tables = {}
-        for position, device in enumerate(devices):
-            if device.kind not in KINDS:
-                raise DeviceError(f"no table kind {device.kind!r}")
-            table = load_table(device.kind, corner.process, corner.temperature, str(folder))
-            tables[position] = table
-
-            # Put kinds whose grids are equal in one group, so one gather serves them all
-            grid = (tuple(table.vgs), tuple(table.vds), tuple(table.vbs))
-            members_of.setdefault(grid, []).append(position)
-        for grid, members in members_of.items():
-            blocks = [tables[position].at(devices[position].length, devices[position].width) for position in members]
-            self.groups.append(Group(numpy.array(members), blocks, tables[members[0]]))
-        self.fingers = numpy.array([device.fingers for device in devices], dtype=float)
-
-    def evaluate(self, vgs, vds, vbs, clip, full=True):
-        """Quantities of every device, scaled by its fingers, as [device, quantity]; without full, only
-        the current and conductances."""
-        found = numpy.empty((len(self.devices), len(INDEX) if full else LOGGED))
-        for group in self.groups:
-            found[group.members] = group.evaluate(vgs[group.members], vds[group.members], vbs[group.members], clip, full)
-        self.clipped = any(group.clipped for group in self.groups)
-        return found * self.fingers[:, None]
-
-
 class Solver:
-    """The circuit at one corner: DC solutions, small-signal and capacitance matrices."""
+    """The circuit at one corner: DC solutions, small-signal and capacitance matrices.
 
-    def __init__(self, cell, corner, folder=DEFAULT_FOLDER, kit="sky130A"):
+    With a wiring table, each node's wiring capacitance and coupling from the cell's last extraction
+    is added to the devices' own, so the figures are those of the drawn cell."""
+
+    def __init__(self, cell, corner, folder=DEFAULT_FOLDER, kit=DEFAULT_KIT, drawn=None):
         self.cell = cell
         self.corner = corner
-        self.folder = folder
-        self.bank = Bank(cell.devices, corner, folder)
+        instances = []
+        for device in cell.devices:
+            if device.kind not in KINDS:
+                raise DeviceError(f"{device.name}: no table kind {device.kind!r}")
+            table = lookup(device.kind, corner.process, corner.temperature, folder, kit)
+            instances.append(table.instance(device.width, device.length, device.fingers))
+        self.bank = Bank(instances, [device.name for device in cell.devices])
         self.polarity = numpy.array([1.0 if KINDS[device.kind].polarity == "n" else -1.0 for device in cell.devices])
-        self.resistances = [segment_count * resistor.resistance(item.width, item.length / segment_count, corner.resistance,
-                                                                corner.temperature, folder, kit)
-                            for item in cell.resistors for segment_count in [item.segments]]
-        self.vt_shift = numpy.zeros(len(cell.devices))
-        self.beta_scale = numpy.ones(len(cell.devices))
+        self.resistances = [resistor.resistance(item.width, item.length, corner.resistance, corner.temperature,
+                                                folder, kit) for item in cell.resistors]
+        self.drawn = drawn
+        if drawn is not None:
+            known = set(self.nodes(set()))
+            named = {node for pair in drawn.coupling for node in pair} | set(drawn.ground)
+            strays = sorted(named - known - {"vdd", "vss"})
+            if strays:
+                raise SolveError(f"{drawn.path}: nodes {', '.join(strays)} are not nodes of this circuit, so the wiring "
+                                 "table belongs to another topology; predict the schematic with --schematic")
+
+        # Rise of each threshold magnitude above the kit's nominal, as a mismatch draw moves it
+        self.threshold = numpy.zeros(len(cell.devices))
         self.setups = {}
 
     def nodes(self, fixed):
@@ -153,15 +133,14 @@ class Solver:
         forward = sign * (drain - source) >= 0
         high = numpy.where(forward, drain, source)
         low = numpy.where(forward, source, drain)
-        vgs = sign * (gate - low) - self.vt_shift
+        vgs = sign * (gate - low)
         vds = sign * (high - low)
         vbs = sign * (low - bulk)
-        values = self.bank.evaluate(vgs, vds, vbs, clip, full)
-        scale = self.beta_scale
-        current = values[:, INDEX["id"]] * scale
-        gm = values[:, INDEX["gm"]] * scale
-        gds = values[:, INDEX["gds"]] * scale
-        gmbs = values[:, INDEX["gmbs"]] * scale
+        values = self.bank.evaluate(vgs, vds, vbs, clip, full, self.threshold)
+        current = values[:, INDEX["id"]]
+        gm = values[:, INDEX["gm"]]
+        gds = values[:, INDEX["gds"]]
+        gmbs = values[:, INDEX["gmbs"]]
 
         # Current from drain to source and its partial derivatives, then undo the orientation
         direction = numpy.where(forward, 1.0, -1.0) * sign
@@ -203,13 +182,7 @@ class Solver:
 
         # Resistors are linear, so they stamp one conductance matrix over every node
         conductance = numpy.zeros((size, len(every)))
-        for item, value in zip(self.cell.resistors, self.resistances):
-            first = position[rename.get(item.first, item.first)]
-            second = position[rename.get(item.second, item.second)]
-            for node, sign in ((first, 1.0), (second, -1.0)):
-                if node < size:
-                    conductance[node, first] += sign / value
-                    conductance[node, second] -= sign / value
+        self._stamp_resistors(conductance, position, rename)
         return Setup(unknown, every, terminals, numpy.array(flow_rows, dtype=int), numpy.array(flow_devices, dtype=int),
                      numpy.array(flow_signs), numpy.array(rows, dtype=int), numpy.array(columns, dtype=int),
                      numpy.array(devices, dtype=int), numpy.array(terms, dtype=int), numpy.array(signs), conductance)
@@ -254,7 +227,10 @@ class Solver:
         # Check the solution against the grids, which the iterations were allowed to leave; the last
         # step was too small to move a point back inside, so an unclipped pass names the point
         if self.bank.clipped:
-            self._equations(setup, everything, clip=False)
+            try:
+                self._equations(setup, everything, clip=False)
+            except DeviceError as error:
+                raise SolveError(f"{self.corner.name}: {label}: {error}") from None
         scale = max(1e-9, float(numpy.max(numpy.abs(flow))))
         if numpy.max(numpy.abs(residual)) > 1e-6 * scale + 1e-13:
             raise SolveError(f"{self.corner.name}: {label}: currents do not balance "
@@ -295,16 +271,35 @@ class Solver:
         capacitance = numpy.zeros((size, size))
         numpy.add.at(capacitance, (rows[keep], columns[keep]), blocks[keep])
 
-        for item, value in zip(self.cell.resistors, self.resistances):
-            first, second = rename.get(item.first, item.first), rename.get(item.second, item.second)
-            for node, sign in ((first, 1.0), (second, -1.0)):
-                for other, other_sign in ((first, 1.0), (second, -1.0)):
-                    if node in index and other in index:
-                        conductance[index[node], index[other]] += sign * other_sign / value
+        self._stamp_resistors(conductance, index, rename)
+
+        # Add the wiring of the drawn cell; a coupling inside one node, as in and out shorted, is none
+        if self.drawn is not None:
+            for node, value in self.drawn.ground.items():
+                node = rename.get(node, node)
+                if node in index:
+                    capacitance[index[node], index[node]] += value
+            for pair, value in self.drawn.coupling.items():
+                first, second = (index.get(rename.get(node, node)) for node in pair)
+                for row, column in ((first, first), (second, second), (first, second), (second, first)):
+                    if row is not None and column is not None:
+                        capacitance[row, column] += value if row == column else -value
         return conductance, capacitance
 
+    def _stamp_resistors(self, matrix, position, rename):
+        """Add each resistor's conductance to the rows and columns of its ends that the matrix holds."""
+        rows, columns = matrix.shape
+        for item, value in zip(self.cell.resistors, self.resistances):
+            ends = [position.get(rename.get(node, node)) for node in (item.first, item.second)]
+            for row, row_sign in zip(ends, (1.0, -1.0)):
+                if row is None or row >= rows:
+                    continue
+                for column, column_sign in zip(ends, (1.0, -1.0)):
+                    if column is not None and column < columns:
+                        matrix[row, column] += row_sign * column_sign / value
 
-def operating_point(table, corner, folder=DEFAULT_FOLDER, kit="sky130A"):
+
+def operating_point(table, corner, folder=DEFAULT_FOLDER, kit=DEFAULT_KIT):
     """Node voltages of the pair held at its trip points, and every device's quantities there by name."""
     solver = Solver(circuit(table), corner, folder, kit)
     short = _phi1(solver, corner)
@@ -367,21 +362,40 @@ class Setup:
 class Figures:
     corner: str
     values: dict
+    spreads: dict = dataclasses.field(default_factory=dict)
 
     def lines(self):
-        return [f"{name} = {self.values[name]:.6g}" for name in FIGURES if name in self.values]
+        found = [f"{name} = {self.values[name]:.6g}" for name in FIGURES if name in self.values]
+        return found + [f"{name}.sigma = {self.spreads[name]:.6g}" for name in SPREADS if name in self.spreads]
 
 
-def evaluate(table, corner, c1=DEFAULT_C1, c2=DEFAULT_C2, folder=DEFAULT_FOLDER, mismatch_fits=None, kit="sky130A",
-             with_mismatch=True):
-    """Every figure of the pair at one corner."""
+def evaluate(table, corner, c1=None, c2=None, folder=DEFAULT_FOLDER, kit=DEFAULT_KIT, with_mismatch=True,
+             schematic=False):
+    """Every figure of the pair at one corner, of the drawn cell unless schematic is set; C1 and C2
+    default to the bench conditions."""
+    bench = conditions.load()
     cell = circuit(table)
-    solver = Solver(cell, corner, folder, kit)
-    figures = _figures(solver, corner, c1, c2)
+    drawn = None if schematic else _wiring(amplifier_pair.NAME)
+    solver = Solver(cell, corner, folder, kit, drawn)
+    figures = _figures(solver, corner, bench, bench.c1 if c1 is None else c1, bench.c2 if c2 is None else c2)
     if with_mismatch:
-        fits = mismatch_fits or mismatch.load_fits(folder, kit)
-        figures.values["gain_mismatch_pct"] = _gain_mismatch(solver, corner, fits)
+        figures.spreads["gain_difference_pct"] = _gain_mismatch(solver, corner)
     return figures
+
+
+def _wiring(cell):
+    """The cell's wiring table, read again only when its file changes."""
+    path = wiring.path_of(cell)
+    try:
+        stamp = path.stat().st_mtime_ns
+    except FileNotFoundError:
+        stamp = None
+    return _read_wiring(cell, stamp)
+
+
+@functools.lru_cache(maxsize=8)
+def _read_wiring(cell, stamp):
+    return wiring.load(cell)
 
 
 def _phi1(solver, corner):
@@ -395,10 +409,10 @@ def _drive(solver, corner, in_a, in_b, start, label):
     return solver.solve(fixed, start=start, label=label)
 
 
-def _figures(solver, corner, c1, c2):
+def _figures(solver, corner, bench, c1, c2):
     short = _phi1(solver, corner)
     trip_a, trip_b = short["out_a"], short["out_b"]
-    values = {"trip_v": trip_a, "current_ua": solver.supply_current(short, {"in_a": "out_a", "in_b": "out_b"}) * 1e6}
+    values = {"trip_v": trip_a, "supply_ua": solver.supply_current(short, {"in_a": "out_a", "in_b": "out_b"}) * 1e6}
 
     # Small-signal gain and output resistance with the halves driven in opposite directions
     held = dict(short, in_a=trip_a, in_b=trip_b)
@@ -416,14 +430,16 @@ def _figures(solver, corner, c1, c2):
     values["gain"] = gain
     values["gm_us"] = gain / resistance * 1e6
 
-    # Take the swing asymmetry at plus and minus 18 mV, starting Newton from the small-signal response
-    start = {node: held[node] + STEP * change for node, change in zip(unknown, response)}
-    swung = _drive(solver, corner, trip_a + STEP, trip_b - STEP, start, "phi2 at +18 mV and -18 mV")
+    # Take the swing asymmetry at plus and minus the bench's step, starting Newton from the small-signal response
+    step = bench.shift_step
+    start = {node: held[node] + step * change for node, change in zip(unknown, response)}
+    swung = _drive(solver, corner, trip_a + step, trip_b - step, start,
+                   f"phi2 at +{step * 1e3:g} mV and -{step * 1e3:g} mV")
     values["shift_mv"] = ((swung["out_a"] - trip_a) + (swung["out_b"] - trip_b)) / 2 * 1e3
 
     # Input capacitance in phi2, each output loaded by C2 in series with the latch
-    load = c2 * LATCH_LOAD / (c2 + LATCH_LOAD)
-    omega = 2 * math.pi * INPUT_FREQUENCY
+    load = c2 * bench.latch_load / (c2 + bench.latch_load)
+    omega = 2 * math.pi * bench.input_frequency
     admittance = conductance + 1j * omega * capacitance
     for node in ("out_a", "out_b"):
         admittance[place[node], place[node]] += 1j * omega * load
@@ -465,32 +481,20 @@ def _differential(solver, held):
     return nodes, conductance, capacitance, unknown, response
 
 
-def _gain_mismatch(solver, corner, fits):
-    """Sigma of the gain difference of the halves in percent, from each half-a device's VT and current factor."""
+def _gain_mismatch(solver, corner):
+    """Sigma of the gain difference of the halves in percent, from the kit's threshold mismatch of
+    each device of half a, each moved by its own sigma in turn."""
     nominal = _difference(solver, corner)
-    cell = solver.cell
-    groups = {}
-    for position, device in enumerate(cell.devices):
-        if device.half == "a":
-            groups.setdefault(device.group, []).append(position)
     variance = 0.0
-    for members in groups.values():
-        device = cell.devices[members[0]]
-        area = sum(cell.devices[m].width * cell.devices[m].fingers * cell.devices[m].length for m in members)
-        sigma_vt, sigma_beta = fits.sigma(device.kind, area)
-        for kind_of_shift, size in (("vt", sigma_vt), ("beta", sigma_beta)):
-            if size == 0:
-                continue
-            if kind_of_shift == "vt":
-                solver.vt_shift[members] = size
-            else:
-                solver.beta_scale[members] = 1.0 + size
-            try:
-                shifted = _difference(solver, corner)
-            finally:
-                solver.vt_shift[:] = 0.0
-                solver.beta_scale[:] = 1.0
-            variance += (shifted - nominal) ** 2
+    for position, device in enumerate(solver.cell.devices):
+        if device.half != "a":
+            continue
+        solver.threshold[position] = solver.bank.sigma[position]
+        try:
+            shifted = _difference(solver, corner)
+        finally:
+            solver.threshold[position] = 0.0
+        variance += (shifted - nominal) ** 2
 
     # Both halves carry independent devices of the same sizes
     return 100 * math.sqrt(2 * variance)

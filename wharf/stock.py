@@ -6,15 +6,14 @@ import math
 import numpy
 from scipy.optimize import brentq
 
+from wharf import conditions, inverter
 from wharf import corners as corners_module
-from wharf import inverter
 from wharf import sizes as sizes_module
 from wharf.devices import resistor
-from wharf.devices.table import INDEX
-from wharf.devices.table import load as load_table
+from wharf.devices.lookup import INDEX, lookup
 
 FOLDER = "build/devices"
-FIGURES = ("trip_v", "current_ua", "gain", "gm_us", "cin_ff", "node_ff", "tau_ns")
+FIGURES = ("trip_v", "supply_ua", "gain", "gm_us", "cin_ff", "node_ff", "tau_ns")
 
 # Choices of the one topology the stock method describes
 TOPOLOGY = {"topology.header": "each_half", "topology.load_resistor": "none", "load.source": "vdd"}
@@ -68,15 +67,13 @@ def check_topology(table):
                              "single load devices")
 
 
-def _slice(table, slot, corner, folder):
+def _instance(table, slot, corner, folder):
     size = table[slot]
-    block = load_table(size.device, corner.process, corner.temperature, str(folder)).at(size.l, size.finger_width)
-    return block, size.fingers
+    return lookup(size.device, corner.process, corner.temperature, folder).instance(size.w, size.l, size.fingers)
 
 
 def _point(table, slot, corner, folder, vgs, vds):
-    block, fingers = _slice(table, slot, corner, folder)
-    return Point(slot, vgs, vds, block.evaluate(vgs, vds, 0.0)[0] * fingers)
+    return Point(slot, vgs, vds, _instance(table, slot, corner, folder).evaluate(vgs, vds)[0])
 
 
 def bias(table, corner, folder=FOLDER):
@@ -84,12 +81,12 @@ def bias(table, corner, folder=FOLDER):
     size = table["bias.resistor"]
     resistance = resistor.resistance(size.w, size.segment_length, corner.resistance, corner.temperature,
                                      folder) * size.segments
-    diode, fingers = _slice(table, "bias.pmos", corner, folder)
+    diode = _instance(table, "bias.pmos", corner, folder)
     vdd = corner.vdd
 
     # Balance the diode current against V_bias / R
     def excess(voltage):
-        return fingers * diode.evaluate(vdd - voltage, vdd - voltage, 0.0)[0, INDEX["id"]] - voltage / resistance
+        return diode.evaluate(vdd - voltage, vdd - voltage)[0, INDEX["id"]] - voltage / resistance
 
     if excess(vdd) >= 0:
         raise StockError(f"{corner.name}: bias.pmos leaks more than VDD / R at VSG = 0, so the bias branch has "
@@ -103,12 +100,13 @@ def bias(table, corner, folder=FOLDER):
 
 def carrying(table, slot, corner, current, vds, folder=FOLDER):
     """A device at the VGS where it carries the current, found in its table (the gm/ID lookup)."""
-    block, fingers = _slice(table, slot, corner, folder)
-    grid = block.table.vgs
+    device = _instance(table, slot, corner, folder)
+    fingers = device.fingers
+    grid = device.gate_grid
 
     # Refuse a current outside the table's VGS range rather than clip it
     def excess(vgs):
-        return fingers * block.evaluate(vgs, vds, 0.0)[0, INDEX["id"]] - current
+        return device.evaluate(vgs, vds)[0, INDEX["id"]] - current
 
     low, high = excess(grid[0]) + current, excess(grid[-1]) + current
     if not low < current < high:
@@ -119,8 +117,12 @@ def carrying(table, slot, corner, current, vds, folder=FOLDER):
     return _point(table, slot, corner, folder, vgs, vds)
 
 
-def predict(table, corner, c1=inverter.DEFAULT_C1, c2=inverter.DEFAULT_C2, folder=FOLDER):
-    """The figures that a stock gm/ID tool gives for the pair at one corner."""
+def predict(table, corner, c1=None, c2=None, folder=FOLDER):
+    """The figures that a stock gm/ID tool gives for the pair at one corner; C1 and C2 default to the
+    bench conditions."""
+    bench = conditions.load()
+    c1 = bench.c1 if c1 is None else c1
+    c2 = bench.c2 if c2 is None else c2
     if not isinstance(table, sizes_module.Sizes):
         raise TypeError(f"expected sizes from wharf.sizes.load, got {type(table).__name__}")
     if not isinstance(corner, corners_module.Corner):
@@ -157,7 +159,7 @@ def predict(table, corner, c1=inverter.DEFAULT_C1, c2=inverter.DEFAULT_C2, folde
 
     # Settle through every gm and the amplifier gds
     tau = node / (gm + load_gm + gds)
-    return {"trip_v": half, "current_ua": (2 * current + found.branch_current) * 1e6, "gain": gain,
+    return {"trip_v": half, "supply_ua": (2 * current + found.branch_current) * 1e6, "gain": gain,
             "gm_us": gm * 1e6, "cin_ff": cin * 1e15, "node_ff": node * 1e15, "tau_ns": tau * 1e9}
 
 
@@ -170,7 +172,7 @@ def table_rows(sizes_path, corner_names, limits=corners_module.DEFAULT_LIMITS, f
     for name in corner_names:
         corner = corners_module.named(name, limits)
         stock = predict(table, corner, folder=folder)
-        solved = inverter.evaluate(table, corner, folder=folder, with_mismatch=False).values
+        solved = inverter.evaluate(table, corner, folder=folder, with_mismatch=False, schematic=True).values
         rows.append((name, {figure: (stock.get(figure), solved[figure]) for figure in inverter.FIGURES
                             if figure in solved}))
     return rows

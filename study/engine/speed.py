@@ -27,17 +27,26 @@ def main():
     corner = corners.named(args.corner, LIMITS)
 
     # Time the solver after one evaluation has read the tables, as a search would
-    inverter.evaluate(table, corner, folder=TABLES, with_mismatch=False)
-    solver = []
-    for _ in range(args.evaluations):
-        start = time.perf_counter()
-        inverter.evaluate(table, corner, folder=TABLES, with_mismatch=False)
-        solver.append(time.perf_counter() - start)
-    print(f"solver: median {statistics.median(solver) * 1e3:.2f} ms over {args.evaluations} evaluations of every "
-          f"figure but the gain mismatch at {args.corner}", flush=True)
-    start = time.perf_counter()
-    inverter.evaluate(table, corner, folder=TABLES)
-    print(f"solver with the gain mismatch: {(time.perf_counter() - start) * 1e3:.2f} ms", flush=True)
+    medians = {}
+    for schematic in (True, False):
+        view = "schematic" if schematic else "drawn cell"
+        inverter.evaluate(table, corner, folder=TABLES, with_mismatch=False, schematic=schematic)
+        solver = []
+        for _ in range(args.evaluations):
+            start = time.perf_counter()
+            inverter.evaluate(table, corner, folder=TABLES, with_mismatch=False, schematic=schematic)
+            solver.append(time.perf_counter() - start)
+        medians[view] = statistics.median(solver)
+        print(f"solver, {view}: median {medians[view] * 1e3:.2f} ms over {args.evaluations} evaluations of every "
+              f"figure but the gain mismatch at {args.corner}", flush=True)
+        mismatch = []
+        for _ in range(max(1, args.evaluations // 10)):
+            start = time.perf_counter()
+            inverter.evaluate(table, corner, folder=TABLES, schematic=schematic)
+            mismatch.append(time.perf_counter() - start)
+        print(f"solver, {view}, with the gain mismatch: median {statistics.median(mismatch) * 1e3:.2f} ms over "
+              f"{len(mismatch)} evaluations", flush=True)
+    solver = [medians["drawn cell"]]
 
     # Time whole signoff sim calls of the amplifier bench on the schematic, one core each
     command = ["signoff", "sim", "signoff/offset_comparator.toml", "amplifier", "--schematic", "--corner", args.corner,

@@ -152,6 +152,17 @@ def load_node(sizes, half):
     return f"ld_{half}" if sizes["topology.load_resistor"] == "series" else f"out_{half}"
 
 
+def resistor_chains(sizes):
+    """Each resistor as (name, start, end, pattern of its inner nodes, size), by its netlist group."""
+    chains = {}
+    if sizes["topology.load_resistor"] == "series":
+        for half in HALVES:
+            chains[half] = (f"x{half}_rl", f"out_{half}", load_node(sizes, half), f"rl{{}}_{half}",
+                            sizes["load.resistor"])
+    chains["bias"] = ("xbias_r", "bias", "vss", "r{}", sizes["bias.resistor"])
+    return chains
+
+
 def devices(sizes):
     """Every MOS of the cell with its nets, by name, in netlist order."""
     shared = sizes["topology.header"] == "shared"
@@ -295,11 +306,8 @@ def netlist_text(sizes, source):
         lines[key] = [netlist.mos_line(table[name], sizes.mos, geometry) for name in real + extra]
 
     # Add the resistors, segmented in series with their bodies on vss
-    if sizes["topology.load_resistor"] == "series":
-        for half in HALVES:
-            lines[half] += netlist.resistor_lines(f"x{half}_rl", f"out_{half}", load_node(sizes, half),
-                                                  f"rl{{}}_{half}", sizes["load.resistor"])
-    lines["bias"] += netlist.resistor_lines("xbias_r", "bias", "vss", "r{}", sizes["bias.resistor"])
+    for key, chain in resistor_chains(sizes).items():
+        lines[key] += netlist.resistor_lines(*chain)
     return netlist.render(TEMPLATE, source=source, notes=notes, ports=PORTS, halves=HALVES, contents=contents,
                           lines=lines)
 

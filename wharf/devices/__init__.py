@@ -61,8 +61,12 @@ VDS = (0.0, 0.0125, 0.025, 0.0375, 0.05, 0.075, 0.1, 0.125, 0.15, 0.2, 0.25,
        0.3, 0.375, 0.45, 0.525, 0.6, 0.675, 0.75, 0.825, 0.9, 0.975, 1.05,
        1.125, 1.2, 1.275, 1.35, 1.5, 1.65, 1.8, 1.95)
 
-# Reverse body bias as a magnitude, swept by ngspice in equal steps
-VBS = (0.0, 0.15, 0.3, 0.45, 0.6)
+# Reverse body bias as a magnitude, swept by ngspice in equal steps. The header drops up to 0.6 V at
+# 1.3 V and 125 C, which the amplifier PMOS sees as body bias, so the grid runs on to 0.9 V.
+VBS = (0.0, 0.15, 0.3, 0.45, 0.6, 0.75, 0.9)
+
+# Rise of the threshold magnitude in the second sweep of each table, through the kit's delvto
+THRESHOLD_STEP = 0.005
 
 # Noise grid, at zero body bias
 NOISE_VGS_STEP = 0.1

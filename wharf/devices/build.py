@@ -11,9 +11,10 @@ from pathlib import Path
 import numpy
 
 from wharf.devices import (CURRENTS, KINDS, NOISE_FREQUENCIES, NOISE_VDS, NOISE_WIDTH, PROCESSES, SAVED,
-                           TEMPERATURES, VBS, VDS, DeviceError, decks)
+                           TEMPERATURES, THRESHOLD_STEP, VBS, VDS, DeviceError, decks)
 
-FORMAT = 1
+FORMAT = 2
+FLOOR = 1e-30
 # ngspice says this once per noise analysis, for the integrated-noise plot that the deck does not save
 KNOWN_NOISE_MESSAGE = "no data saved for Noise analysis"
 
@@ -138,24 +139,21 @@ def build_table(kind_name, process, temperature, folder, work, kit="sky130A"):
     # Gather the dc files into [length, width, vbs, vds, vgs, quantity]
     gates = kind.vgs_grid()
     shape = (len(kind.lengths), len(kind.widths))
-    devices = shape[0] * shape[1]
-    count = len(SAVED)
-    vectors = [decks._vector(kind, index, quantity) for index in range(devices) for quantity in SAVED]
-    values = numpy.empty(shape + (len(VBS), len(VDS), len(gates), count), dtype=numpy.float32)
-    for number in range(len(VDS)):
-        data = read_raw(where / f"dc_{number}.raw", vectors)
-        if data.shape[0] != len(VBS) * len(gates):
-            raise DeviceError(f"{where}/dc_{number}.raw: {data.shape[0]} points, expected {len(VBS) * len(gates)}")
-        scale = (data[:, 0] * kind.sign).reshape(len(VBS), len(gates))
-        if not numpy.allclose(scale, gates[None, :], atol=1e-6):
-            raise DeviceError(f"{where}/dc_{number}.txt: the gate sweep is not the table's grid")
-        block = data[:, 1:].reshape(len(VBS), len(gates), shape[0], shape[1], count)
-        values[:, :, :, number, :, :] = block.transpose(2, 3, 0, 1, 4)
+    values = _sweeps(kind, where, "dc", shape, gates)
+    shifted = _sweeps(kind, where, "shifted", shape, gates)
 
     # Keep currents and conductances as magnitudes
     for position, name in enumerate(SAVED):
         if name in CURRENTS:
             values[..., position] = numpy.abs(values[..., position])
+            shifted[..., position] = numpy.abs(shifted[..., position])
+
+    # Take the slope of each logged current by the threshold magnitude
+    logged = slice(0, len(CURRENTS))
+    threshold = ((numpy.log(numpy.maximum(shifted[..., logged].astype(float), FLOOR))
+                  - numpy.log(numpy.maximum(values[..., logged].astype(float), FLOOR))) / THRESHOLD_STEP).astype(numpy.float32)
+    delvto = read_columns(where / "delvto.txt", 1, shape[0] * shape[1])[0].reshape(shape)
+    _check_delvto(kind, process, delvto, where / "delvto.txt", kit)
 
     # Gather the noise: two frequencies per analysis, drain outer, gate, then length
     noise_gates = decks.noise_gates(kind)
@@ -174,17 +172,47 @@ def build_table(kind_name, process, temperature, folder, work, kit="sky130A"):
         shutil.rmtree(path)
     path.mkdir(parents=True)
     numpy.save(path / "values.npy", values)
+    numpy.save(path / "threshold.npy", threshold)
     numpy.savez(path / "meta.partial.npz", fingerprint=fingerprint(deck + noise_deck, kit, process), kind=kind_name,
                 process=process, temperature=temperature, lengths=numpy.array(kind.lengths),
                 widths=numpy.array(kind.widths), vgs=gates, vds=numpy.array(VDS), vbs=numpy.array(VBS),
                 quantities=numpy.array(SAVED), noise_width=NOISE_WIDTH, noise_vgs=numpy.array(noise_gates),
-                noise_vds=numpy.array(NOISE_VDS), noise=noise)
+                noise_vds=numpy.array(NOISE_VDS), noise=noise, delvto=delvto, threshold_step=THRESHOLD_STEP)
     (path / "meta.partial.npz").replace(path / "meta.npz")
 
     # Drop the raw sweeps, which the table now holds
-    for raw in list(where.glob("dc_*.raw")) + [where / "noise.txt"]:
+    for raw in list(where.glob("dc_*.raw")) + list(where.glob("shifted_*.raw")) + [where / "noise.txt"]:
         raw.unlink()
     return path
+
+
+def _sweeps(kind, where, label, shape, gates):
+    """The raw files of one pass of the drain loop as [length, width, vbs, vds, vgs, quantity]."""
+    devices = shape[0] * shape[1]
+    count = len(SAVED)
+    vectors = [decks._vector(kind, index, quantity) for index in range(devices) for quantity in SAVED]
+    values = numpy.empty(shape + (len(VBS), len(VDS), len(gates), count), dtype=numpy.float32)
+    for number in range(len(VDS)):
+        data = read_raw(where / f"{label}_{number}.raw", vectors)
+        if data.shape[0] != len(VBS) * len(gates):
+            raise DeviceError(f"{where}/{label}_{number}.raw: {data.shape[0]} points, expected {len(VBS) * len(gates)}")
+        scale = (data[:, 0] * kind.sign).reshape(len(VBS), len(gates))
+        if not numpy.allclose(scale, gates[None, :], atol=1e-6):
+            raise DeviceError(f"{where}/{label}_{number}.raw: the gate sweep is not the table's grid")
+        block = data[:, 1:].reshape(len(VBS), len(gates), shape[0], shape[1], count)
+        values[:, :, :, number, :, :] = block.transpose(2, 3, 0, 1, 4)
+    return values
+
+
+def _check_delvto(kind, process, delvto, path, kit):
+    """Hold ngspice's delvto of every table finger to the kit reader's, which the lookup relies on."""
+    from wharf.devices import kit as kit_reader
+    for (length_index, width_index), found in numpy.ndenumerate(delvto):
+        width, length = kind.widths[width_index], kind.lengths[length_index]
+        expected = kit_reader.threshold(kind.name, process, width, length, 1, kit).nominal
+        if abs(found - expected) > 2e-6 + 1e-5 * abs(expected):
+            raise DeviceError(f"{path}: delvto of {kind.name} W = {width:g} um, L = {length:g} um is {found:.6g} V in "
+                              f"ngspice and {expected:.6g} V from the kit's model cards")
 
 
 def stored_fingerprint(path):
@@ -199,12 +227,13 @@ def stored_fingerprint(path):
 def stale(kind_name, process, temperature, folder, kit="sky130A"):
     """Why a table must be built, or None when it is current."""
     path = table_path(folder, kind_name, process, temperature)
-    if not (path / "meta.npz").is_file() or not (path / "values.npy").is_file():
+    if not all((path / name).is_file() for name in ("meta.npz", "values.npy", "threshold.npy")):
         return "missing"
     text = decks.table_text(KINDS[kind_name], process, temperature, kit)
     found = stored_fingerprint(path / "meta.npz")
     try:
         numpy.load(path / "values.npy", mmap_mode="r")
+        numpy.load(path / "threshold.npy", mmap_mode="r")
     except (OSError, ValueError, EOFError):
         found = None
     if found is None:
@@ -241,13 +270,12 @@ def build(folder, jobs=1, kinds=None, processes=PROCESSES, temperatures=TEMPERAT
             echo(f"  [{number}/{len(todo)}] {kind} {process} {temperature} C ({reason}) built in {seconds:.1f} s: {path}")
     echo(f"device tables: {len(built)} built in {time.monotonic() - started:.1f} s")
 
-    # Fit the poly resistor and each kind's mismatch, a few quick runs
-    from wharf.devices import mismatch, resistor
-    for part in (resistor, mismatch):
-        try:
-            part.build_all(folder, work, kit=kit, echo=echo)
-        except DeviceError as error:
-            failures.append(str(error))
+    # Fit the poly resistor, a few quick runs
+    from wharf.devices import resistor
+    try:
+        resistor.build_all(folder, work, kit=kit, echo=echo)
+    except DeviceError as error:
+        failures.append(str(error))
     if failures:
         raise DeviceError(f"{len(failures)} tables failed; the first: {failures[0]}")
     return built

@@ -1,7 +1,7 @@
 """Characterisation decks"""
 
-from wharf.devices import (DIFFUSION, NOISE_FREQUENCIES, NOISE_VDS, NOISE_VGS_STEP, NOISE_WIDTH, SAVED, VBS, VDS,
-                           DeviceError, kit_root)
+from wharf.devices import (DIFFUSION, NOISE_FREQUENCIES, NOISE_VDS, NOISE_VGS_STEP, NOISE_WIDTH, SAVED,
+                           THRESHOLD_STEP, VBS, VDS, DeviceError, kit_root)
 
 SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
 RESISTANCE_CORNERS = {"nom": "typical", "high": "high", "low": "low"}
@@ -56,6 +56,9 @@ def table_deck(kind, process, temperature, kit="sky130A"):
 
     The gate sweep is the inner one and the body bias the outer one of each dc command, and the
     drain steps through VDS in the control loop, so the file of drain step k holds VBS x VGS rows.
+    The sweeps run twice: as the kit sets each finger (dc_k.raw), then with the threshold magnitude
+    of every finger raised by THRESHOLD_STEP through its delvto (shifted_k.raw). delvto.txt holds
+    each finger's own delvto.
     """
     sign = kind.sign
     start, stop, step = kind.vgs
@@ -70,12 +73,20 @@ def table_deck(kind, process, temperature, kit="sky130A"):
     # Sweep the drain in the loop, the gate and body in each dc command
     body_stop = VBS[-1]
     body_step = VBS[1] - VBS[0]
+    sweep = f"dc vg {sign * start:g} {sign * stop:g} {sign * step:g} vb 0 {-sign * body_stop:g} {-sign * body_step:g}"
     lines += [".control", "set noaskquit", "set filetype=binary"]
     for number, drain in enumerate(VDS):
-        lines += [f"alter vd dc = {sign * drain:g}",
-                  f"dc vg {sign * start:g} {sign * stop:g} {sign * step:g} vb 0 {-sign * body_stop:g} {-sign * body_step:g}",
-                  f"write dc_{number}.raw",
-                  "destroy all"]
+        lines += [f"alter vd dc = {sign * drain:g}", sweep, f"write dc_{number}.raw", "destroy all"]
+
+    # Read every finger's delvto, then move it so that its threshold magnitude rises
+    lines.append(f"let delvto = vector({len(devices)})")
+    lines += [f"let delvto[{index}] = {_vector(kind, index, 'delvto')}" for index in range(len(devices))]
+    lines.append("echo $&delvto > delvto.txt")
+    for index in range(len(devices)):
+        lines += [f"let shifted = delvto[{index}] + {sign * THRESHOLD_STEP:g}",
+                  f"alter {_vector(kind, index, 'delvto')} = $&shifted"]
+    for number, drain in enumerate(VDS):
+        lines += [f"alter vd dc = {sign * drain:g}", sweep, f"write shifted_{number}.raw", "destroy all"]
     lines += ["quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -116,25 +127,6 @@ def _steps(start, stop, step):
     count = int(round((stop - start) / step)) + 1
     values = [start + step * number for number in range(count)]
     return [value for value in values if value <= stop + 1e-9]
-
-
-def mismatch_deck(kind, sizes, instances, seed, drain, gates, kit="sky130A", process="tt", temperature=27):
-    """Many instances of each size in one run with the kit's mismatch on, swept over the gate."""
-    sign = kind.sign
-    start, stop, step = gates
-    lines = [header(f"{kind.name} mismatch, seed {seed}", process, temperature, mismatch=True, seed=seed, kit=kit)]
-    lines += ["vg g 0 0", f"vd d 0 {sign * drain:g}"]
-    vectors = []
-    index = 0
-    for width, length in sizes:
-        for _ in range(instances):
-            lines.append(_finger(f"x{index}", "d", "g", "0", "0", kind, width, length))
-            vectors.append(_vector(kind, index, "id"))
-            index += 1
-    lines.append(".save " + " ".join(vectors))
-    lines += [".control", "set noaskquit", "set filetype=binary", f"dc vg {sign * start:g} {sign * stop:g} {sign * step:g}",
-              "write mismatch.raw", "quit", ".endc", ".end"]
-    return "\n".join(lines) + "\n"
 
 
 def resistor_deck(resistance, temperature, widths, lengths, kit="sky130A"):

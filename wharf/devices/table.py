@@ -41,8 +41,15 @@ class Table:
             values = numpy.load(stored_values, mmap_mode="r")
         except (OSError, ValueError, EOFError):
             raise DeviceError(f"table {self.name}: {stored_values} is garbled, not a whole numpy array; {rebuild}") from None
+        stored_threshold = self.path / "threshold.npy"
+        try:
+            threshold = numpy.load(stored_threshold, mmap_mode="r")
+        except FileNotFoundError:
+            raise DeviceError(f"table {self.name}: {stored_threshold} is missing; {rebuild}") from None
+        except (OSError, ValueError, EOFError):
+            raise DeviceError(f"table {self.name}: {stored_threshold} is garbled, not a whole numpy array; {rebuild}") from None
         for key in ("fingerprint", "lengths", "widths", "vgs", "vds", "vbs", "quantities", "noise_width", "noise_vgs",
-                    "noise_vds", "noise"):
+                    "noise_vds", "noise", "delvto", "threshold_step"):
             if key not in arrays:
                 raise DeviceError(f"table {self.name}: {meta} is garbled, no field {key}; {rebuild}")
         text = decks.table_text(self.kind, process, temperature, kit)
@@ -59,7 +66,15 @@ class Table:
         if values.shape != shape:
             raise DeviceError(f"table {self.name}: {stored_values} is garbled, shape {values.shape} where {shape} was "
                               f"expected; {rebuild}")
+        if threshold.shape != shape[:-1] + (LOGGED,):
+            raise DeviceError(f"table {self.name}: {stored_threshold} is garbled, shape {threshold.shape} where "
+                              f"{shape[:-1] + (LOGGED,)} was expected; {rebuild}")
+        self.delvto = numpy.asarray(arrays["delvto"], dtype=float)
+        if self.delvto.shape != shape[:2] or not numpy.all(numpy.isfinite(self.delvto)):
+            raise DeviceError(f"table {self.name}: {meta} is garbled, field delvto is not a finite {shape[:2]} array; "
+                              f"{rebuild}")
         self.values = values
+        self.threshold = threshold
         self.noise_width = float(arrays["noise_width"])
         self.noise_vgs = numpy.asarray(arrays["noise_vgs"], dtype=float)
         self.noise_vds = numpy.asarray(arrays["noise_vds"], dtype=float)
@@ -69,12 +84,14 @@ class Table:
 
     def _block(self, length_index, width_index):
         """One (length, width) block with currents and conductances as logarithms, so weak inversion
-        interpolates as the exponential it is."""
-        block = numpy.array(self.values[length_index, width_index], dtype=float)
+        interpolates as the exponential it is, and their slopes by the threshold magnitude after the
+        saved quantities."""
+        block = numpy.concatenate([numpy.array(self.values[length_index, width_index], dtype=float),
+                                   numpy.array(self.threshold[length_index, width_index], dtype=float)], axis=-1)
         if not numpy.all(numpy.isfinite(block)):
-            raise DeviceError(f"table {self.name}: {self.path / 'values.npy'} is garbled, L = "
-                              f"{self.lengths[length_index]:g} um, W = {self.widths[width_index]:g} um holds a number "
-                              f"that is not finite; remove {self.path} and run `make tables` to rebuild it")
+            raise DeviceError(f"table {self.name}: {self.path} is garbled, L = {self.lengths[length_index]:g} um, "
+                              f"W = {self.widths[width_index]:g} um holds a number that is not finite; remove "
+                              f"{self.path} and run `make tables` to rebuild it")
         block[..., :LOGGED] = numpy.log(numpy.maximum(block[..., :LOGGED], FLOOR))
         return block
 
@@ -97,32 +114,44 @@ class Table:
         # Blend the four neighbouring blocks in log L and log W
         length_index, length_weight = self._bracket(self.lengths, length)
         width_index, width_weight = self._bracket(self.widths, width)
-        stored = 0.0
+        shares, blocks, delvto = [], [], 0.0
         for length_step, length_share in ((0, 1 - length_weight), (1, length_weight)):
             for width_step, width_share in ((0, 1 - width_weight), (1, width_weight)):
                 share = length_share * width_share
                 if share > 0:
-                    stored = stored + share * self._block(length_index + length_step, width_index + width_step)
+                    shares.append(share)
+                    blocks.append(self._block(length_index + length_step, width_index + width_step))
+                    delvto += share * self.delvto[length_index + length_step, width_index + width_step]
+        stored = sum(share * block for share, block in zip(shares, blocks))
+
+        # Blend capacitances as logarithms where the neighbours agree in sign, because they grow as a
+        # power of W and L and a straight blend between log-spaced points reads high
+        capacitances = slice(LOGGED, len(SAVED))
+        signs = numpy.sign(blocks[0][..., capacitances])
+        agree = numpy.all([numpy.sign(block[..., capacitances]) == signs for block in blocks], axis=0) & (signs != 0)
+        if numpy.any(agree):
+            magnitudes = [numpy.log(numpy.where(agree, numpy.abs(block[..., capacitances]), 1.0)) for block in blocks]
+            logged = signs * numpy.exp(sum(share * magnitude for share, magnitude in zip(shares, magnitudes)))
+            stored[..., capacitances] = numpy.where(agree, logged, stored[..., capacitances])
         noise = (1 - length_weight) * self.noise_stored[length_index] + length_weight * self.noise_stored[length_index + 1]
-        found = Slice(self, length, width, stored, noise)
+        found = Slice(self, length, width, stored, noise, delvto)
         self.slices[key] = found
         return found
 
 
 class Slice:
-    """One kind at one corner and length; evaluate() gives every quantity at many bias points at once."""
+    """One kind at one corner, length and finger width; evaluate() gives every quantity at many bias
+    points at once."""
 
-    def __init__(self, table, length, width, stored, noise):
+    def __init__(self, table, length, width, stored, noise, delvto):
         self.table = table
-        self.length = length
         self.width = width
         self.stored = stored
-        self.currents = numpy.ascontiguousarray(stored[..., :LOGGED]).reshape(-1, LOGGED)
+        self.delvto = delvto
+        self.currents = numpy.ascontiguousarray(
+            numpy.concatenate([stored[..., :LOGGED], stored[..., len(SAVED):]], axis=-1)).reshape(-1, 2 * LOGGED)
         self.noise_stored = noise
         self.name = f"{table.name} at L = {length:g} um, finger W = {width:g} um"
-        self.gate_start = table.vgs[0]
-        self.gate_step = table.vgs[1] - table.vgs[0]
-        self.body_step = table.vbs[1] - table.vbs[0]
 
     def _outside(self, vgs, vds, vbs):
         table = self.table
@@ -135,14 +164,15 @@ class Slice:
                                   f"VBS = {vbs.flat[place]:.4g} V lies outside the grid ({label} from {grid[0]:g} to "
                                   f"{grid[-1]:g} V, as magnitudes)")
 
-    def evaluate(self, vgs, vds, vbs, clip=False):
+    def evaluate(self, vgs, vds, vbs, clip=False, shift=0.0):
         """Every saved quantity at the points, as an array [point, quantity]; voltages are magnitudes
-        (a p-channel device's VSG, VSD and VBS reverse bias) and VBS counts reverse bias as positive."""
-        vgs, vds, vbs = numpy.broadcast_arrays(*(numpy.atleast_1d(numpy.asarray(value, dtype=float))
-                                                 for value in (vgs, vds, vbs)))
+        (a p-channel device's VSG, VSD and VBS reverse bias), VBS counts reverse bias as positive, and
+        shift raises the threshold magnitude by that many volts."""
+        vgs, vds, vbs, shift = numpy.broadcast_arrays(*(numpy.atleast_1d(numpy.asarray(value, dtype=float))
+                                                        for value in (vgs, vds, vbs, shift)))
         count = len(vgs)
         group = Group(numpy.zeros(count, dtype=int), [self] * count, self.table)
-        return group.evaluate(vgs, vds, vbs, clip, True)
+        return group.evaluate(vgs, vds, vbs, shift, clip, True)
 
     def noise(self, vgs, vds):
         """Thermal drain-current noise (A^2/Hz) and flicker noise at 1 Hz (A^2/Hz) of one finger, at zero
@@ -165,7 +195,6 @@ class Slice:
                               "because ngspice gave nan there")
         return float(thermal), float(flicker)
 
-
 class Group:
     """The devices of one kind, as one flat array so that a point of every device is one gather.
 
@@ -178,14 +207,14 @@ class Group:
         self.table = table
         bodies, drains, gates, _ = blocks[0].stored.shape
         self.shape = (bodies, drains, gates)
-        self.currents = numpy.concatenate([block.currents for block in blocks])
+        self.currents = [block.currents for block in blocks]
         self.fulls = [block.stored.reshape(-1, block.stored.shape[-1]) for block in blocks]
-        self.base = numpy.arange(len(blocks)) * bodies * drains * gates
         body, drain, gate = numpy.meshgrid(numpy.arange(2), numpy.arange(4), numpy.arange(4), indexing="ij")
         self.offsets = ((body * drains + drain) * gates + gate).ravel()
         self.drain_denominators = _denominators(table.vds)
 
-    def evaluate(self, vgs, vds, vbs, clip, full):
+    def evaluate(self, vgs, vds, vbs, shift, clip, full):
+        """Quantities of each member at its point, with its threshold magnitude raised by shift (V)."""
         table = self.table
         outside = ((vgs < table.vgs[0] - 1e-9) | (vgs > table.vgs[-1] + 1e-9) | (vds < table.vds[0] - 1e-9)
                    | (vds > table.vds[-1] + 1e-9) | (vbs < table.vbs[0] - 1e-9) | (vbs > table.vbs[-1] + 1e-9))
@@ -196,6 +225,7 @@ class Group:
             vbs = numpy.minimum(numpy.maximum(vbs, table.vbs[0]), table.vbs[-1])
         elif not clip:
             for number in numpy.nonzero(outside)[0]:
+                self.failed = int(number)
                 self.blocks[number]._outside(vgs[number:number + 1], vds[number:number + 1], vbs[number:number + 1])
         bodies, drains, gates = self.shape
 
@@ -209,17 +239,22 @@ class Group:
         body = numpy.clip(position.astype(int), 0, bodies - 2)
         body_weight = position - body
 
-        # Gather the 2 x 4 x 4 points of every device at once, then reduce gate, drain and body
+        # Gather the 2 x 4 x 4 points of every device, then reduce gate, body and drain
         start = (body * drains + drain) * gates + gate
-        if full:
-            points = numpy.stack([flat[first + self.offsets] for flat, first in zip(self.fulls, start)])
-        else:
-            points = self.currents[(self.base + start)[:, None] + self.offsets[None, :]]
+        sources = self.fulls if full else self.currents
+        points = numpy.stack([source[first + self.offsets] for source, first in zip(sources, start)])
         points = points.reshape(len(vgs), 2, 4, 4, -1)
         along_gate = numpy.einsum("nbdgq,ng->nbdq", points, gate_weights)
-        along_gate[..., :LOGGED] = numpy.exp(along_gate[..., :LOGGED])
-        along_drain = numpy.einsum("nbdq,nd->nbq", along_gate, drain_weights)
-        return along_drain[:, 0] + (along_drain[:, 1] - along_drain[:, 0]) * body_weight[:, None]
+
+        # Blend the two body points while currents are logarithms, since the body moves the threshold
+        along_body = along_gate[:, 0] + (along_gate[:, 1] - along_gate[:, 0]) * body_weight[:, None, None]
+
+        # Move the logged currents along their slopes by the threshold, then drop the slopes
+        slopes = len(SAVED) if full else LOGGED
+        logged = along_body[..., :LOGGED] + shift[:, None, None] * along_body[..., slopes:]
+        along_body = along_body[..., :slopes]
+        along_body[..., :LOGGED] = numpy.exp(logged)
+        return numpy.einsum("ndq,nd->nq", along_body, drain_weights)
 
 
 def _weights(distance):

@@ -4,7 +4,7 @@ wharf-null is an offset-cancelled comparator front end for SKY130 at 1.2 V, with
 
 The specification is `signoff/offset_comparator.limits.toml`, a copy of the locked limits. The block is built one cell at a time, and every part that is not built yet stands in `signoff/pending` with its reason.
 
-Today `wharf` reads the sizes, writes the schematic netlist and draws the layout of the amplifier pair, builds device tables from the kit's models, and solves the amplifier pair at its trip point from those tables at any corner of the specification (`doc/sizing_engine.rst`). The search over sizes under every row is the next step.
+Today `wharf` reads the sizes, writes the schematic netlist and draws the layout of the amplifier pair, builds device tables from the kit's models, and solves the amplifier pair at its trip point from those tables at any corner of the specification. The solver predicts the drawn cell, because it adds the wiring capacitance of the cell's last extraction to the devices (`doc/sizing_engine.rst`). The search over sizes under every row is the next step.
 
 ## Setting up and running
 
@@ -31,7 +31,7 @@ Every sign-off run also prints a note for each row of `signoff/pending` that beg
 
 `make clean` removes everything under `build/` except the device tables in `build/devices/`, which take about 1.4 GB and several minutes to rebuild. `make distclean` removes all of `build/`.
 
-`make check-layout` runs the project's own layout check on every drawn cell. `make benchmark` times the solver against `signoff sim`, and the table build from nothing on each worker count of BENCHMARK_JOBS. `.ci/run` is the continuous-integration job. It checks the tools, installs the package into `.venv`, builds the device tables and every netlist and layout, runs the layout check, runs `make test`, runs `signoff run` whole, prints `signoff/pending` and prints the wall time of every stage. It works with an empty HOME.
+`make check-layout` runs the project's own layout check on every drawn cell. `make wiring` extracts the drawn amplifier pair and writes its wiring table, `cells/amplifier_pair.wiring.toml`, which the solver reads. `make benchmark` times the solver against `signoff sim`, and the table build from nothing on each worker count of BENCHMARK_JOBS. `.ci/run` is the continuous-integration job. It checks the tools, installs the package into `.venv`, builds the device tables and every netlist and layout, runs the layout check, runs `make test`, runs `signoff run` whole, prints `signoff/pending` and prints the wall time of every stage. It works with an empty HOME.
 
 | tool | used for |
 |---|---|
@@ -61,7 +61,6 @@ The times below are the stage wall times of `.ci/run` on a clean clone of commit
 |---|---|
 | the table build of `make benchmark` (`study/engine/table_build.py`) | 2, then 8, set by `make benchmark BENCHMARK_JOBS="2 4"` |
 | the bench timings of `study/engine/speed.py` and `study/amplifier/bench_seconds.py` | 1 |
-| the 40 mismatch runs of each device in `tests/test_devices.py` | 1 |
 
 ## The wharf command
 
@@ -72,7 +71,8 @@ The times below are the stage wall times of `.ci/run` on a clean clone of commit
 | `wharf netlist SIZES FOLDER [--cell NAME]` | writes the schematic netlist of every registered cell, or of the named ones |
 | `wharf layout SIZES FOLDER [--cell NAME] [--kit KIT]` | draws the GDS of every registered cell, or of the named ones |
 | `wharf tables [--jobs N]` | builds the device tables that are missing or stale into `build/devices/`, one ngspice run of one thread for each table, with a line for each |
-| `wharf amplifier --corner NAME [--c1 1p --c2 0.5p] [--sizes FILE]` | solves the amplifier pair at one corner of the specification, or at every one with `--corner all`, and prints its figures as `name = value` lines |
+| `wharf amplifier --corner NAME [--c1 1p --c2 0.5p] [--sizes FILE] [--schematic]` | solves the amplifier pair at one corner of the specification, or at every one with `--corner all`, and prints its figures as `name = value` lines; it predicts the drawn cell, or the schematic with `--schematic` |
+| `wharf device MODEL --corner PROCESS --temp T --w W --l L --nf N --vgs V --vds V [--vbs V]` | looks one device up in the tables as drawn, W being the total width of its N fingers, and prints `id_ua`, `gm_us`, `gds_us` and `cgg_ff` |
 | `wharf check-layout GDS CELL [--kit KIT]` | checks one drawn cell for mirror symmetry about its axis, closed guard rings, a dummy on the supply at each end of every diffusion island and input wiring that crosses output wiring, prints one line per finding and what it checked, and fails on any finding |
 
 ## Cells
@@ -111,10 +111,10 @@ The decision depends on the input in both phases, because C1 samples the opposit
 
 | path | contents |
 |---|---|
-| `wharf/` | the Python package: sizes reader, cell register and cell modules, netlist writer, device tables (`wharf.devices`), amplifier solver (`wharf.inverter`), the stock gm/ID reference (`wharf.stock`), gain prediction, layout primitives, placer and routing |
+| `wharf/` | the Python package: sizes reader, cell register and cell modules, netlist writer, device tables and their lookup (`wharf.devices`), amplifier solver (`wharf.inverter`), wiring tables (`wharf.wiring`), bench conditions (`wharf.conditions`), the stock gm/ID reference (`wharf.stock`), layout primitives, placer and routing |
 | `targets/` | the chosen sizes |
-| `cells/` | generated schematic netlists |
-| `benches/` | ngspice decks; `amplifier.sp` is a sign-off bench (`.param diff=1` drives the halves in opposite directions, as phi2 does), and `amplifier_op.sp`, `amplifier_input.sp`, `amplifier_phi1.sp`, `node_cap.sp` and `node_coupling.sp` are characterisation benches for `signoff sim` |
+| `cells/` | generated schematic netlists and wiring tables |
+| `benches/` | ngspice decks; `amplifier.sp` is a sign-off bench (`.param diff=1` drives the halves in opposite directions, as phi2 does), and `amplifier_op.sp`, `amplifier_input.sp`, `amplifier_phi1.sp`, `node_cap.sp` and `node_coupling.sp` are characterisation benches for `signoff sim`; `conditions.spice` holds the bench conditions that the decks include and the solver reads (the swing step, the AC frequency, the latch load, C1 and C2) |
 | `signoff/` | the sign-off configuration, the amplifier pair's entries, the locked limits and the pending list |
 | `study/` | the studies, their configurations for `signoff sim` and their records |
 | `doc/` | the design review table, the cell reports and the figures of the runs that they cite |
