@@ -33,8 +33,9 @@ def command(config, benches, corner, folder, schematic=True):
     return ["signoff", "sim", str(config), *benches, *netlist, "--corner", corner, "-j", str(cores()), "--out", str(folder)]
 
 
-def figures(output, benches, corner, needed=None, where="signoff sim"):
-    """{bench: {figure: value}} from the lines that signoff sim printed for one corner."""
+def figures(output, benches, corner, needed=None, where="signoff sim", halves=False):
+    """{bench: {figure: value}} from the lines that signoff sim printed for one corner; with halves, a
+    figure printed as the two ends of the halves (an extracted netlist's) is taken as their mean."""
     errors = [line.strip() for line in output.splitlines() if NGSPICE_ERROR.search(line)]
     if errors:
         raise SimulationError(f"{where}: ngspice error: {errors[0]}")
@@ -58,10 +59,10 @@ def figures(output, benches, corner, needed=None, where="signoff sim"):
                 raise SimulationError(f"{where}: {bench} at {corner}: {word!r} is not a figure with a finite number")
 
             # A figure printed with several values (one per half, say) is one value only where its ends agree
-            if ends[0] != ends[-1]:
+            if ends[0] != ends[-1] and not halves:
                 spread.add(name.strip())
                 continue
-            values[name.strip()] = ends[0]
+            values[name.strip()] = (ends[0] + ends[-1]) / 2
 
         # Check the figures that the caller needs
         wanted = (needed or {}).get(bench, ())

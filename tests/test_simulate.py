@@ -34,6 +34,14 @@ def test_garbled_figure(figure):
     print(error.value)
 
 
+@pytest.mark.parametrize("printed", ["gain=12.1..12.3", "gain=12.3..12.1"])
+def test_spread_of_the_halves_is_their_mean(printed):
+    text = PRINTED.replace("gain=12.264", printed)
+    found = figures(text, ["amplifier"], "tt", {"amplifier": ["gain"]}, halves=True)
+    print(f"  {printed} reads as {found['amplifier']['gain']}")
+    assert found["amplifier"]["gain"] == pytest.approx(12.2)
+
+
 def test_spread_of_a_needed_figure():
     text = PRINTED.replace("gain=12.264", "gain=12.1..12.3")
     with pytest.raises(SimulationError, match="amplifier at tt: gain spreads over several values") as error:

@@ -74,7 +74,8 @@ def judge(name, corner, predicted, measured, held=False):
 
 
 def measure(netlist, tmp_path):
-    """Bench figures of one netlist at the five corners, and the gain-difference sigma of each mismatch run."""
+    """Bench figures of one netlist at the five corners, and the gain-difference sigma of each mismatch run.
+    The halves of an extracted netlist differ in the last digits, and each figure is their mean."""
     found = {corner: {} for corner in CORNERS}
     schematic = netlist.schematic
     amplifier = [name for name, bench in BENCHES.items() if bench == "amplifier"]
@@ -82,12 +83,12 @@ def measure(netlist, tmp_path):
                                  schematic=schematic)
     for corner in CORNERS:
         found[corner].update(simulate.figures(output, ["amplifier"], f"{corner} diff=1.0", {"amplifier": amplifier},
-                                              where)["amplifier"])
+                                              where, halves=not schematic)["amplifier"])
     benches = ["amplifier_input", "amplifier_phi1"]
     needed = {bench: [name for name, owner in BENCHES.items() if owner == bench] for bench in benches}
     output, where = simulate.run(netlist.config, benches, CORNERS, tmp_path / "capacitance", schematic=schematic)
     for corner in CORNERS:
-        for figures in simulate.figures(output, benches, corner, needed, where).values():
+        for figures in simulate.figures(output, benches, corner, needed, where, halves=not schematic).values():
             found[corner].update(figures)
     spreads = {}
     for corner, samples in netlist.samples:

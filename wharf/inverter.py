@@ -75,8 +75,10 @@ def circuit(table):
 class Solver:
     """The circuit at one corner: DC solutions, small-signal and capacitance matrices.
 
-    With a wiring table, each node's wiring capacitance and coupling from the cell's last extraction
-    is added to the devices' own, so the figures are those of the drawn cell."""
+    With a wiring table (drawn), the figures are those of the drawn cell: each node's wiring
+    capacitance and coupling from the cell's last extraction is added to the devices' own, and every
+    finger takes the kit's threshold shift of a finger, because the extraction lists each one as a
+    device of its own."""
 
     def __init__(self, cell, corner, folder=DEFAULT_FOLDER, kit=DEFAULT_KIT, drawn=None):
         self.cell = cell
@@ -85,8 +87,9 @@ class Solver:
         for device in cell.devices:
             if device.kind not in KINDS:
                 raise DeviceError(f"{device.name}: no table kind {device.kind!r}")
+            # Read a drawn device finger by finger, as its extraction lists it
             table = lookup(device.kind, corner.process, corner.temperature, folder, kit)
-            instances.append(table.instance(device.width, device.length, device.fingers))
+            instances.append(table.instance(device.width, device.length, device.fingers, separate=drawn is not None))
         self.bank = Bank(instances, [device.name for device in cell.devices])
         self.polarity = numpy.array([1.0 if KINDS[device.kind].polarity == "n" else -1.0 for device in cell.devices])
         self.resistances = [resistor.resistance(item.width, item.length, corner.resistance, corner.temperature,

@@ -2,6 +2,7 @@
 
 import dataclasses
 import functools
+import math
 from pathlib import Path
 
 import numpy
@@ -70,24 +71,31 @@ class Lookup:
         self.name = self.table.name
         self.instances = {}
 
-    def instance(self, width, length, fingers):
-        """A device of total width `width` um in `fingers` fingers of length `length` um."""
-        key = (width, length, fingers)
+    def instance(self, width, length, fingers, separate=False):
+        """A device of total width `width` um in `fingers` fingers of length `length` um; with separate,
+        each finger is an instance of its own, as an extraction lists them, and takes its own threshold
+        shift and mismatch from the kit."""
+        key = (width, length, fingers, separate)
         if key not in self.instances:
-            self.instances[key] = self._instance(width, length, fingers)
+            self.instances[key] = self._instance(width, length, fingers, separate)
         return self.instances[key]
 
-    def _instance(self, width, length, fingers):
+    def _instance(self, width, length, fingers, separate):
         if isinstance(fingers, bool) or not isinstance(fingers, int) or fingers < 1:
             raise DeviceError(f"{self.kind.name}: {fingers!r} fingers is not a whole number of 1 or more")
         if not width > 0 or not length > 0:
             raise DeviceError(f"{self.kind.name}: W = {width!r} um, L = {length!r} um is not a size")
         part = self.table.at(length, width / fingers)
-        drawn = kit.threshold(self.kind.name, self.process, width, length, fingers, self.kit)
+        if separate:
+            drawn = kit.threshold(self.kind.name, self.process, width / fingers, length, 1, self.kit)
+            sigma = abs(drawn.sigma) / math.sqrt(fingers)
+        else:
+            drawn = kit.threshold(self.kind.name, self.process, width, length, fingers, self.kit)
+            sigma = abs(drawn.sigma)
 
         # Turn the kit's delvto into a rise of the threshold magnitude, which is -delvto for a PMOS
         shift = self.kind.sign * (drawn.nominal - part.delvto)
-        return Instance(self.kind.name, width, length, fingers, shift, abs(drawn.sigma), part)
+        return Instance(self.kind.name, width, length, fingers, shift, sigma, part)
 
     def __call__(self, width, length, fingers, vgs, vds, vbs=0.0):
         return self.instance(width, length, fingers).at(vgs, vds, vbs)
