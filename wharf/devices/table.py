@@ -231,12 +231,12 @@ class Group:
 
         # Find the four-point stencils in gate and drain, and the two body points
         position = (vgs - table.vgs[0]) / (table.vgs[1] - table.vgs[0])
-        gate = numpy.clip(position.astype(int) - 1, 0, gates - 4)
+        gate = numpy.minimum(numpy.maximum(position.astype(int) - 1, 0), gates - 4)
         gate_weights = _uniform_weights(position - gate)
-        drain = numpy.clip(numpy.searchsorted(table.vds, vds, side="right") - 2, 0, drains - 4)
+        drain = numpy.minimum(numpy.maximum(numpy.searchsorted(table.vds, vds, side="right") - 2, 0), drains - 4)
         drain_weights = _weights(vds[:, None] - table.vds[drain[:, None] + numpy.arange(4)]) / self.drain_denominators[drain]
         position = vbs / (table.vbs[1] - table.vbs[0])
-        body = numpy.clip(position.astype(int), 0, bodies - 2)
+        body = numpy.minimum(numpy.maximum(position.astype(int), 0), bodies - 2)
         body_weight = position - body
 
         # Gather the 2 x 4 x 4 points of every device, then reduce gate, body and drain
