@@ -310,8 +310,9 @@ def _command(kind_name, process, temperature, width, length, fingers, vgs, vds, 
 
 # Points whose figures lie outside their bands, with the cause
 MISSES = {
-    15: "listed miss: ID 0.943 of ngspice in weak inversion at -40 C; the finger of 0.75 um is blended between the "
-        "0.42 um and 0.8 um tables, and the same device read at 0.8 um fingers agrees within 0.5 %",
+    15: "listed miss: ID 0.943 of ngspice in weak inversion at -40 C; the 0.75 um finger lies in the kit's bin of "
+        "0.55 um to 1 um, which holds one table width, so it is blended with the 0.42 um table across the bin edge, "
+        "and the same device read at 0.8 um fingers agrees within 0.5 %",
 }
 
 
@@ -347,3 +348,28 @@ def test_draw_is_off_the_grids():
             distance = numpy.min(numpy.abs(grid - value)) / (grid[place + 1] - grid[place])
             print(f"  {kind_name}: {value:g} lies {distance:.2f} of a step from its grid")
             assert grid[0] < value < grid[-1] and distance > 0.05, (kind_name, value)
+
+
+@pytest.mark.parametrize("value, first, weight_sign", [
+    (0.995, 0.42, "past"),
+    (1.0, 1.5, "before"),
+    (1.005, 1.5, "before"),
+    (2.0, 1.5, "inside"),
+    (2.995, 1.5, "past"),
+    (0.5, 0.42, "inside"),
+])
+def test_width_blend_stays_inside_its_kit_bin(value, first, weight_sign):
+    # Bins of 0.42 to 1, 1 to 3 and 3 to 5 um, with two table widths in each of the first two
+    grid = numpy.array([0.42, 0.8, 1.5, 2.5, 4.0])
+    edges = (0.42, 1.0, 3.0, 5.0)
+    index, weight = Table._within_bin(grid, value, edges)
+    print(f"  {value} um blends {grid[index]} and {grid[index + 1]} um with weight {weight:.3f}")
+    assert grid[index] == first
+    assert {"before": weight < 0, "inside": 0 <= weight <= 1, "past": weight > 1}[weight_sign]
+
+
+def test_width_bin_with_one_table_width_blends_across_its_edges():
+    grid = numpy.array([0.42, 0.8, 1.5, 2.5, 4.0, 6.0])
+    index, weight = Table._within_bin(grid, 3.4, (0.42, 1.0, 3.0, 5.0, 7.0))
+    print(f"  3.4 um blends {grid[index]} and {grid[index + 1]} um with weight {weight:.3f}")
+    assert (grid[index], grid[index + 1]) == (2.5, 4.0) and 0 < weight < 1

@@ -7,6 +7,7 @@ import numpy
 import pytest
 
 from wharf.devices import KINDS, PROCESSES, DeviceError, build, decks, kit_root
+from wharf.devices.kit import bins as kit_bins
 from wharf.devices.kit import threshold
 
 # Kind, process, finger width and length (um), fingers
@@ -239,3 +240,27 @@ def test_bad_cards_name_file_and_parameter(tmp_path, monkeypatch, case, cards, p
     print(f"  {case}: {error.value}")
     for word in words:
         assert word in str(error.value), word
+
+
+def test_bins_of_the_kit():
+    for kind_name in KINDS:
+        lengths, widths = kit_bins(kind_name)
+        print(f"  {kind_name}: length edges {lengths}, width edges {widths}")
+        assert list(lengths) == sorted(lengths) and list(widths) == sorted(widths)
+    assert {0.55, 1.0, 3.0, 5.0, 7.0} <= set(kit_bins("pfet_01v8_lvt")[1])
+    assert 0.55 not in kit_bins("nfet_01v8_lvt")[1]
+
+
+def test_bin_without_limits_fails(tmp_path, monkeypatch):
+    continuous = tmp_path / "nokit/libs.tech/combined/continuous"
+    continuous.mkdir(parents=True)
+    (continuous.parent / "sky130.lib.spice").write_text("* fake\n")
+    (continuous / "models_fet.spice").write_text(
+        ".subckt sky130_fd_pr__nfet_01v8_lvt d g s b mult=1\n.param l = 1 w = 1\n"
+        "Mx d g s b fake_model l = {l} w = {w}\n+ delvto = 0\n.ends\n"
+        ".model fake_model.1 nmos\n+ level = 54 lmin = 1E-6 lmax = 2E-6\n")
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    with pytest.raises(DeviceError) as error:
+        kit_bins("nfet_01v8_lvt", "nokit")
+    print("  ", error.value)
+    assert "fake_model.1" in str(error.value) and "models_fet.spice line 6" in str(error.value)

@@ -381,3 +381,42 @@ def threshold(kind_name, process, width, length, fingers, kit="sky130A"):
     centre = mismatch_card.evaluate(instance, {})
     power = sum((mismatch_card.evaluate(instance, {site: 1.0}) - centre) ** 2 for site in mismatch_card.sites)
     return Threshold(nominal, math.sqrt(power))
+
+
+BIN_LIMIT = re.compile(r"\b([lw]m(?:in|ax))\s*=\s*([-+0-9.eE]+)", re.IGNORECASE)
+
+
+@functools.lru_cache(maxsize=None)
+def _bins(kind_name, folder):
+    path = Path(folder) / "continuous" / "models_fet.spice"
+    if not path.is_file():
+        raise DeviceError(f"{path}: kit model file missing, so the bins of {kind(kind_name).model} can't be read")
+    subckt = read_cards(path)[1].get(kind(kind_name).model)
+    if subckt is None:
+        raise DeviceError(f"{kind_name}: no subckt {kind(kind_name).model} in {path}")
+    model = next((text.split()[5].lower() for _, text in subckt.elements
+                  if text[:1].lower() == "m" and len(text.split()) > 5), None)
+    if model is None:
+        raise DeviceError(f"{kind_name}: subckt {subckt.name} in {path} has no M line with a model")
+
+    # Gather the length and width limits of every bin of that model
+    lengths, widths = set(), set()
+    for places, text in logical_lines(path):
+        words = text.split()
+        if len(words) < 2 or words[0].lower() != ".model" or words[1].lower().rsplit(".", 1)[0] != model:
+            continue
+        limits = {name.lower(): value for name, value in BIN_LIMIT.findall(text)}
+        try:
+            lengths.update(round(float(limits[name]) * 1e6, 6) for name in ("lmin", "lmax"))
+            widths.update(round(float(limits[name]) * 1e6, 6) for name in ("wmin", "wmax"))
+        except (KeyError, ValueError):
+            raise DeviceError(f"{path} line {places[0][1]}: bin {words[1]} of {model} has no readable lmin, lmax, "
+                              "wmin and wmax") from None
+    if not widths:
+        raise DeviceError(f"{path}: no bins of model {model} for {kind_name}")
+    return tuple(sorted(lengths)), tuple(sorted(widths))
+
+
+def bins(kind_name, kit="sky130A"):
+    """The edges of the kit's length bins and width bins of one kind, in um."""
+    return _bins(kind_name, str(kit_root(kit)))

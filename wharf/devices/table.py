@@ -8,6 +8,7 @@ from pathlib import Path
 import numpy
 
 from wharf.devices import CURRENTS, DEFAULT_FOLDER, KINDS, SAVED, DeviceError, build, decks
+from wharf.devices import kit as kit_cards
 
 INDEX = {name: position for position, name in enumerate(SAVED)}
 LOGGED = len(CURRENTS)
@@ -21,6 +22,7 @@ class Table:
         if kind_name not in KINDS:
             raise DeviceError(f"no table kind {kind_name!r}; known are {', '.join(KINDS)}")
         self.kind = KINDS[kind_name]
+        self.kit = kit
         self.process = process
         self.temperature = temperature
         self.path = build.table_path(folder, kind_name, process, temperature)
@@ -101,6 +103,21 @@ class Table:
         weight = (math.log(value) - math.log(grid[index])) / (math.log(grid[index + 1]) - math.log(grid[index]))
         return index, min(max(weight, 0.0), 1.0)
 
+    @classmethod
+    def _within_bin(cls, grid, value, edges):
+        """(index, weight) of the two grid points that a value blends in log, both inside the kit's bin
+        that holds the value where the bin holds two, so that no blend mixes two bins' parameters. The
+        weight may then pass 0 or 1 to reach the ends of the bin. A bin with fewer grid points is
+        blended across its edges."""
+        lower = max((edge for edge in edges if edge <= value + 1e-9), default=-math.inf)
+        upper = min((edge for edge in edges if edge > value + 1e-9), default=math.inf)
+        inside = [index for index, point in enumerate(grid) if lower - 1e-9 <= point < upper - 1e-9]
+        if len(inside) >= 2:
+            index = int(numpy.clip(numpy.searchsorted(grid, value, side="right") - 1, inside[0], inside[-1] - 1))
+            weight = (math.log(value) - math.log(grid[index])) / (math.log(grid[index + 1]) - math.log(grid[index]))
+            return index, weight
+        return cls._bracket(grid, value)
+
     def at(self, length, width):
         """The table at one channel length and finger width, for one finger."""
         key = (round(length, 6), round(width, 6))
@@ -111,14 +128,15 @@ class Table:
                 raise DeviceError(f"table {self.name}: {label} = {value:g} um is outside its grid of {grid[0]:g} to "
                                   f"{grid[-1]:g} um")
 
-        # Blend the four neighbouring blocks in log L and log W
-        length_index, length_weight = self._bracket(self.lengths, length)
-        width_index, width_weight = self._bracket(self.widths, width)
+        # Blend the neighbouring blocks inside the kit's bin in log L and log W
+        length_bins, width_bins = kit_cards.bins(self.kind.name, self.kit)
+        length_index, length_weight = self._within_bin(self.lengths, length, length_bins)
+        width_index, width_weight = self._within_bin(self.widths, width, width_bins)
         shares, blocks, delvto = [], [], 0.0
         for length_step, length_share in ((0, 1 - length_weight), (1, length_weight)):
             for width_step, width_share in ((0, 1 - width_weight), (1, width_weight)):
                 share = length_share * width_share
-                if share > 0:
+                if share != 0:
                     shares.append(share)
                     blocks.append(self._block(length_index + length_step, width_index + width_step))
                     delvto += share * self.delvto[length_index + length_step, width_index + width_step]
