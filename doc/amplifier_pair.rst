@@ -175,7 +175,7 @@ The amplifier bench was run on the schematic at tt and at every crossing of the 
 Gain prediction
 ---------------
 
-``tests/test_amplifier_gain.py`` takes the bench gain and the operating point of half a (``benches/amplifier_op.sp``) from one ``signoff sim`` run at tt on the schematic, and compares the gain with the one that ``wharf.prediction`` solves from the operating point. The solution takes gm, gds and gmbs of all five devices of a half and solves the output and header nodes together. At tt the header is saturated, so the bare formula gm / (gm_load + gds) gives 15.3 where the bench measures 12.26. With the header node included the prediction is 12.23, a ratio of 1.003 in the test's run on commit a752ee1, and the test fails outside 0.9 to 1.1.
+The amplifier solver of ``wharf.inverter`` predicts the gain of each half from the device tables, with the header node solved together with the output, and ``tests/test_solver_comparison.py`` compares it with this bench at five corners on the schematic and on the extracted netlist (``doc/sizing_engine.rst``). The header node must be part of the solution. At tt the header is saturated, and the bare formula gm / (gm_load + gds) gave 15.3 where the bench measured 12.26, in the run on commit a752ee1 of a test that has since been replaced by that comparison.
 
 Node capacitance
 ----------------

@@ -25,7 +25,7 @@ The reviews worked their failing cases with runs of their own, on test circuits 
      - The reset pedestal and saturated outputs were missing from the common-mode budget.
      - high
      - Gain set by the width ratio of a diode-connected load inverter, so the swings stay linear. The early reset and a half-size dummy switch come with the switches.
-     - The width-ratio gain and the swing asymmetry: spec rows amplifier_gain and amplifier_shift of ``signoff run`` on the extracted amplifier_pair, at all 25 corners, and ``tests/test_amplifier_gain.py``. The pedestal: the transient bench's vid sweep and spec common_mode.
+     - The width-ratio gain and the swing asymmetry: spec rows amplifier_gain and amplifier_shift of ``signoff run`` on the extracted amplifier_pair, at all 25 corners, and the gain comparison of ``tests/test_solver_comparison.py``. The pedestal: the transient bench's vid sweep and spec common_mode.
      - gain and shift met (``doc/amplifier_pair.rst``); pedestal open
    * - R3
      - An NMOS-input latch cannot decide within 8 ns at vcm = 0.45 V at ss, -40 C, 1.1 V.
@@ -91,38 +91,38 @@ The reviews worked their failing cases with runs of their own, on test circuits 
      - The project ran and judged its own benches beside the sign-off (``wharf.benches`` and ``wharf.rows``), so two implementations of corner handling could disagree.
      - medium
      - Both removed. Every bench figure comes from ``signoff sim`` or ``signoff run``, and only the tool's own device sweeps remain its own.
-     - the removal, and the tests that read ``signoff sim`` output (``tests/test_amplifier_gain.py``, ``tests/test_hand_run.py``, ``tests/test_node_cap.py``)
+     - the removal, and the tests that read ``signoff sim`` output (``tests/test_hand_run.py``, ``tests/test_node_cap.py``, and ``tests/test_amplifier_gain.py`` until the solver comparison replaced it)
      - closed
    * - R14
      - The wiring between input and output adds 27 % to 40 % to the amplifier's input capacitance, because in_a and out_a run on neighbouring met2 tracks in each device row and every gate strap of in_a crosses out_a in met1, and the Miller effect multiplies that coupling by 1 + A. On the extracted cell of commit d373860 the input capacitance is 715 fF at tt, 1010 fF at ss_m40_1v1 and 692 fF at ff_125_1v3, against 550 fF, 721 fF and 547 fF on the schematic (``signoff sim signoff/offset_comparator.toml amplifier_input --corner tt,ss_m40_1v1,ff_125_1v3``, with and without ``--schematic``). In the review's two-phase study with C1 = 1 pF, C2 = 0.5 pF and ideal switches, 2A on the extracted cell fell to 11.94 at ff, 125 C, 1.3 V, below the gain row. That study's runs are not recorded in the project.
      - high
      - Layout: the gate straps reach an input track on one side of each row and the drains an output track on the other, with a supply track between any input and output tracks that must run side by side, done in the router for any sizes. Engine: the solver predicts the drawn cell, with each node's wiring capacitance and coupling taken from the cell's last extraction, and the search and the two-phase study use the extracted cell.
-     - Layout: the extracted in-to-out coupling of each half in ``tests/test_node_coupling.py``, held at 5.2 fF or less at tt, and the crossing finding of the layout check, which reports an input strap across an output track (``tests/test_layout_check.py``). After the reroute of commit e19b343 the wiring between in_a and out_a is 4.95 fF against 11.62 fF before, and the extracted input capacitance is 1.14, 1.18 and 1.13 times the schematic's at tt, ss_m40_1v1 and ff_125_1v3 against 1.30, 1.40 and 1.27 (``doc/amplifier_pair.rst``, section "Input and output wiring"). Engine: the issue "Repairs before the search, part 2: the engine predicts the drawn cell, reads multi-finger devices right, and holds at its limits".
-     - layout part closed; engine part open
+     - Layout: the extracted in-to-out coupling of each half in ``tests/test_node_coupling.py``, held at 5.2 fF or less at tt, and the crossing finding of the layout check, which reports an input strap across an output track (``tests/test_layout_check.py``). After the reroute of commit e19b343 the wiring between in_a and out_a is 4.95 fF against 11.62 fF before, and the extracted input capacitance is 1.14, 1.18 and 1.13 times the schematic's at tt, ss_m40_1v1 and ff_125_1v3 against 1.30, 1.40 and 1.27 (``doc/amplifier_pair.rst``, section "Input and output wiring"). Engine: the solver adds the wiring table ``cells/amplifier_pair.wiring.toml``, which ``wharf.wiring`` generates from the last extraction and ``tests/test_wiring.py`` holds to a fresh one, and reads each drawn finger as the extraction lists it. ``tests/test_solver_comparison.py`` holds its input capacitance, gain and node_ff to 0.85 to 1.18 of the extracted netlist at five corners (``doc/sizing_engine.rst``, section "Compared with ngspice"), and ``tests/test_inverter.py`` checks the wiring's share of the input capacitance by hand. The search's rounds of drawing, extraction and a new table, and its two-phase study on the extracted cell, come with the search.
+     - layout and solver closed; the search's rounds of extraction open, in the issue "The sizing engine, part 2: phase equations, budgets and the search that resizes the amplifier pair and chooses C1 and C2"
    * - R15
      - The tables' body-bias axis ends at 0.6 V, inside the operating range. With the sizes of the third study in "Offset-cancelled comparator on SKY130 at 1.2 V", section "The first block and what it showed", the solve at plus and minus 18 mV at ff_125_1v3 drives the amplifier PMOS body bias to 0.604 V, the whole corner is dropped, and ``wharf amplifier --corner all`` stops at corner 13 of 25. These figures are from the review's runs, which are not recorded in the project.
      - medium
      - A body-bias axis that covers the largest header drop at 1.3 V with margin, an error outside a table that names the corner, the device and the solve, and a sweep over corners that reports each failed corner, goes on and ends non-zero.
-     - the issue "Repairs before the search, part 2: the engine predicts the drawn cell, reads multi-finger devices right, and holds at its limits"
-     - open
+     - The tables' body bias runs to 0.9 V. ``tests/test_third_study.py`` solves the third study's sizes (``tests/cases/third_study.sizes.toml``) at all 25 corners, and ``tests/test_inverter.py`` runs ``wharf amplifier --corner all`` over three corners of which the middle one leaves the tables, and holds it to name the corner, the solve and the device, print the other two and end non-zero.
+     - closed
    * - R16
      - Away from tt the tables read a device of several fingers as that many single fingers, although the kit's corner shift of the threshold depends on the instance's total width and area. Of 20 points off the grid compared with direct ngspice runs, a pfet_01v8_lvt of 7 fingers of 0.49 um at L = 1.155 um read 21 % low in ID and gds at ss, 125 C, and capacitances blended linearly between widths and lengths read up to 5.3 % high. These figures are from the review's runs, which are not recorded in the project.
      - medium
      - Tables that follow the kit's size dependence of the corner shift for the instance as drawn, capacitances blended as logarithms, and a test that compares random off-grid points with direct ngspice runs.
-     - the issue "Repairs before the search, part 2: the engine predicts the drawn cell, reads multi-finger devices right, and holds at its limits"
-     - open
+     - ``tests/test_devices.py`` compares ``wharf device`` with a direct ngspice operating point of the same instance at 20 points drawn off every grid axis (seed 20261225) and at the review's two points. One point is a listed miss (``doc/sizing_engine.rst``, section "Reading a device"). ``tests/test_kit.py`` holds the kit reader to ngspice's own delvto, and the table build holds it to every table finger's.
+     - closed, one listed miss
    * - R17
      - The gain-mismatch prediction treats the PMOS mismatch as a pure gate shift, and the fitted A_VT values differ from the kit's own coefficients. At tt, 200 samples on a new seed gave 2.54 % sigma of the gain difference against 3.18 % predicted, a ratio of 1.25. This figure is from the review's run, which is not recorded in the project.
      - medium
      - Sensitivities taken from the kit's own mismatch parameters, perturbed per device in the table build, and the prediction compared with 200 samples at tt and at ss_m40_1v1.
-     - the issue "Repairs before the search, part 2: the engine predicts the drawn cell, reads multi-finger devices right, and holds at its limits"
-     - open
+     - ``tests/test_solver_comparison.py`` compares the prediction with 200 samples at tt and at ss_m40_1v1, inside 0.85 to 1.18 (``doc/sizing_engine.rst``, section "Compared with ngspice").
+     - closed
    * - R18
      - The sizes reader ignores unknown and misplaced keys. ``widht = 3`` or ``stack = 2`` under ``[amplifier.nmos]`` is read without an error and changes nothing, and a misspelt ``[load.nmso]`` gives ``load.nmos.device: missing`` without naming the stray table (``wharf netlist`` on commit d373860), so a hand edit or a search could sign off other sizes than intended.
      - medium
      - An unknown or misplaced key or table is an error that names the file and the dotted field.
-     - the issue "Repairs before the search, part 2: the engine predicts the drawn cell, reads multi-finger devices right, and holds at its limits"
-     - open
+     - ``tests/test_sizes.py``, with a case file in ``tests/cases/sizes/`` for each of the three failing cases and for a stray top-level table, a value where a table is wanted, a table where a value is wanted and a stray key in a resistor slot
+     - closed
    * - R19
      - The layout check excepts every vdd, vss and bias shape anywhere in the cell from the mirror XOR, so an open between one load PMOS source and vdd passes it (LVS finds that one). A header of one half widened by 1 % with its implants kept clean passes DRC and LVS, which allows 1 % in size, although it moves that half's current and trip point. Both come from the review's random draw of 24 one-sided layout faults, whose runs are not recorded in the project.
      - medium
