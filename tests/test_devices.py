@@ -373,3 +373,21 @@ def test_width_bin_with_one_table_width_blends_across_its_edges():
     index, weight = Table._within_bin(grid, 3.4, (0.42, 1.0, 3.0, 5.0, 7.0))
     print(f"  3.4 um blends {grid[index]} and {grid[index + 1]} um with weight {weight:.3f}")
     assert (grid[index], grid[index + 1]) == (2.5, 4.0) and 0 < weight < 1
+
+
+@pytest.mark.parametrize("changes, words", [
+    ({"model": "nokit"}, "no table kind 'nokit'"),
+    ({"--vbs": "0.91"}, "VBS from 0 to 0.9 V"),
+    ({"--vgs": "-0.01"}, "VGS from 0 to 1.95 V"),
+    ({"--nf": "0"}, "0 fingers is not a whole number"),
+    ({"--l": "0.3"}, "L = 0.3 um is outside"),
+    ({"--temp": "26"}, "invalid choice: 26"),
+])
+def test_device_command_refuses_bad_input(changes, words):
+    arguments = {"model": "pfet_01v8_lvt", "--corner": "ss", "--temp": "125", "--w": "3.43", "--l": "1.155",
+                 "--nf": "7", "--vgs": "0.6", "--vds": "0.6", "--vbs": "0"} | changes
+    line = [arguments.pop("model")] + [word for pair in arguments.items() for word in pair]
+    done = subprocess.run([str(ROOT / ".venv/bin/python"), "-m", "wharf", "device", *line], cwd=ROOT,
+                          capture_output=True, text=True)
+    print("  ", done.stderr.strip())
+    assert done.returncode != 0 and words in done.stderr and not done.stdout

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy
 
-from wharf.devices import DEFAULT_FOLDER, DEFAULT_KIT, KINDS, PROCESSES, SAVED, TEMPERATURES, DeviceError, kit
+from wharf.devices import DEFAULT_FOLDER, DEFAULT_KIT, PROCESSES, SAVED, TEMPERATURES, DeviceError, kind, kit
 from wharf.devices.table import LOGGED, Group
 from wharf.devices.table import load as load_table
 
@@ -57,13 +57,11 @@ class Lookup:
     """One device kind at one process and temperature, read from its table and the kit's model cards."""
 
     def __init__(self, kind_name, process, temperature, folder=DEFAULT_FOLDER, kit_name=DEFAULT_KIT):
-        if kind_name not in KINDS:
-            raise DeviceError(f"no table kind {kind_name!r}; known are {', '.join(KINDS)}")
+        self.kind = kind(kind_name)
         if process not in PROCESSES:
             raise DeviceError(f"process {process!r} is not one of {', '.join(PROCESSES)}")
         if temperature not in TEMPERATURES:
             raise DeviceError(f"temperature {temperature!r} C is not one of the tables' {', '.join(map(str, TEMPERATURES))} C")
-        self.kind = KINDS[kind_name]
         self.process = process
         self.temperature = temperature
         self.kit = kit_name
