@@ -79,7 +79,7 @@ The reviews worked their failing cases with runs of their own, on test circuits 
      - The halves' single-finger loads are unmatched. The gain difference is 8.06 % sigma at ss, -40 C, 1.1 V over 40 samples (``study/amplifier/sizing.rst``), so delta A vid / 2 at 20 mV is about 19 mV at one sigma against a 10 mV budget.
      - high
      - Loads sized for matching and placed next to the axis, and a lower cold-corner gain. The mismatch bench will print the gain and the signed vocm shift at vid = +20 mV and -20 mV, held at 3 sigma.
-     - spec gain and spec common_mode over mismatch; until then ``gain_difference_pct`` of the amplifier bench over 40 samples (``make characterise``), and the solver's gain-mismatch prediction in ``tests/test_solver_comparison.py``, 8.07 % against 6.10 % sigma over 40 samples at ss_m40_1v1 for the committed cell (a listed miss at 1.32) and 5.40 % against 4.94 % for the shared header with load resistors (``doc/sizing_engine.rst``)
+     - spec gain and spec common_mode over mismatch; until then ``gain_difference_pct`` of the amplifier bench over 40 samples (``make characterise``), and the solver's gain-mismatch prediction in ``tests/test_solver_comparison.py``, 2.63 % against 3.00 % sigma at tt and 7.89 % against 8.05 % at ss_m40_1v1 over 200 samples each for the committed cell, and 5.31 % against 4.94 % over 40 samples for the shared header with load resistors, in ``.ci/run`` on commit 5e00ad8 (``doc/sizing_engine.rst``)
      - open, listed under spec gain and common_mode
    * - R12
      - The two halves of the amplifier pair layout are not mirror images. Both PMOS end dummies sit on hdr_a, so at tt the extracted hdr_a carries 169.8 fF against 122.7 fF on hdr_b (``signoff sim signoff/offset_comparator.toml node_cap --corner tt`` on commit dbba596).
@@ -109,13 +109,13 @@ The reviews worked their failing cases with runs of their own, on test circuits 
      - Away from tt the tables read a device of several fingers as that many single fingers, although the kit's corner shift of the threshold depends on the instance's total width and area. Of 20 points off the grid compared with direct ngspice runs, a pfet_01v8_lvt of 7 fingers of 0.49 um at L = 1.155 um read 21 % low in ID and gds at ss, 125 C, and capacitances blended linearly between widths and lengths read up to 5.3 % high. These figures are from the review's runs, which are not recorded in the project.
      - medium
      - Tables that follow the kit's size dependence of the corner shift for the instance as drawn, capacitances blended as logarithms, and a test that compares random off-grid points with direct ngspice runs.
-     - ``tests/test_devices.py`` compares ``wharf device`` with a direct ngspice operating point of the same instance at 20 points drawn off every grid axis (seed 20261225) and at the review's two points. One point is a listed miss (``doc/sizing_engine.rst``, section "Reading a device"). ``tests/test_kit.py`` holds the kit reader to ngspice's own delvto, and the table build holds it to every table finger's.
+     - ``tests/test_devices.py`` compares ``wharf device`` with a direct ngspice operating point of the same instance at 20 points drawn off every grid axis (seed 20261225) and at the review's two points. In ``.ci/run`` on commit 5e00ad8, ID at the review's two points read 0.995 and 1.035 of ngspice, and one of the 20 drawn points is a listed miss (``doc/sizing_engine.rst``, section "Reading a device"). ``tests/test_kit.py`` holds the kit reader to ngspice's own delvto, and the table build holds it to every table finger's.
      - closed, one listed miss
    * - R17
      - The gain-mismatch prediction treats the PMOS mismatch as a pure gate shift, and the fitted A_VT values differ from the kit's own coefficients. At tt, 200 samples on a new seed gave 2.54 % sigma of the gain difference against 3.18 % predicted, a ratio of 1.25. This figure is from the review's run, which is not recorded in the project.
      - medium
      - Sensitivities taken from the kit's own mismatch parameters, perturbed per device in the table build, and the prediction compared with 200 samples at tt and at ss_m40_1v1.
-     - ``tests/test_solver_comparison.py`` compares the prediction with 200 samples at tt and at ss_m40_1v1, inside 0.85 to 1.18 (``doc/sizing_engine.rst``, section "Compared with ngspice").
+     - The solver moves each device's threshold by the kit's own delvto spread through the tables' threshold slopes. ``tests/test_solver_comparison.py`` holds the prediction to 0.85 to 1.18 of 200 samples at tt and at ss_m40_1v1. In ``.ci/run`` on commit 5e00ad8 it gave 2.63 % against 3.00 % (0.876) and 7.89 % against 8.05 % (0.980) (``doc/sizing_engine.rst``, section "Compared with ngspice").
      - closed
    * - R18
      - The sizes reader ignores unknown and misplaced keys. ``widht = 3`` or ``stack = 2`` under ``[amplifier.nmos]`` is read without an error and changes nothing, and a misspelt ``[load.nmso]`` gives ``load.nmos.device: missing`` without naming the stray table (``wharf netlist`` on commit d373860), so a hand edit or a search could sign off other sizes than intended.

@@ -29,7 +29,7 @@ Every sign-off run also prints a note for each row of `signoff/pending` that beg
 
 `make characterise` runs the studies that sign-off leaves out (the corner crossings, 40 mismatch samples of the halves' gain difference, the clock delay chain and the seconds per bench run), which take several minutes.
 
-`make clean` removes everything under `build/` except the device tables in `build/devices/`, which take about 1.4 GB and several minutes to rebuild. `make distclean` removes all of `build/`.
+`make clean` removes everything under `build/` except the device tables in `build/devices/`, which take about 2.4 GB and about 12 minutes on two cores to rebuild. `make distclean` removes all of `build/`.
 
 `make check-layout` runs the project's own layout check on every drawn cell. `make wiring` extracts the drawn amplifier pair and writes its wiring table, `cells/amplifier_pair.wiring.toml`, which the solver reads. `make benchmark` times the solver against `signoff sim`, and the table build from nothing on each worker count of BENCHMARK_JOBS. `.ci/run` is the continuous-integration job. It checks the tools, installs the package into `.venv`, builds the device tables and every netlist and layout, runs the layout check, runs `make test`, runs `signoff run` whole, prints `signoff/pending` and prints the wall time of every stage. It works with an empty HOME.
 
@@ -44,14 +44,14 @@ The Python packages are numpy, scipy, jinja2 and klayout, with pytest for the te
 
 ### Wall times
 
-The times below are the stage wall times of `.ci/run` on a clean clone of commit 59c2b06, pinned to two cores with `taskset -c 0,1` and run with an empty HOME, while other runs used the machine's other cores. `.ci/run` runs the same steps as the two commands, so `make` takes about the install, netlist, layout and sign-off stages, and `make test` on a fresh machine the table and test stages.
+The times below are the stage wall times of `.ci/run` on a clean clone of commit 5e00ad8, pinned to two cores with `taskset -c 0,1` and run with an empty HOME, while other runs used the machine's other cores. `.ci/run` runs the same steps as the two commands, so `make` takes about the install, netlist, layout and sign-off stages, and `make test` on a fresh machine the table and test stages.
 
 | command | stages of `.ci/run` | wall time |
 |---|---|---|
-| `make` | install, netlists, layouts, signoff run | 185 s |
-| `make tables` from nothing | device tables | 402 s |
-| `make test` with the tables built | tests | 365 s |
-| `.ci/run`, whole | every stage | 952 s |
+| `make` | install, netlists, layouts, signoff run | 217 s |
+| `make tables` from nothing | device tables | 711 s |
+| `make test` with the tables built | tests | 1473 s |
+| `.ci/run`, whole | every stage | 2401 s |
 
 ### ngspice processes
 
