@@ -191,7 +191,7 @@ All four shifts are under 2 mV in ngspice and within 0.21 mV of it, against a 25
 Stacked loads at the cold corners
 ---------------------------------
 
-A held-out check of the review found the shift of stacked short-L loads at ss_m40_1v1 about 3 mV off ngspice. ``tests/test_third_study.py`` solves the third study's sizes at all 25 corners, and compares the shift and gain of the third study and of a copy with every PMOS finger of its load and bias on a table width with ngspice at the ten cold corners with nominal passives. In ``.ci/run`` on commit 5e00ad8 the third study's shift lies within 1.12 mV of ngspice (ss_m40_1v1 within 0.02 mV), and the copy's within 0.34 mV. The stacked NMOS themselves are read within 0.8 %. The 3.4 um load PMOS, read 9 % low because its width bin holds one table width, is the one device of the third study left off its bin's table points, so it is the likely cause of the rest, although that was not run on its own. ``study/amplifier/stacked_shift.md`` gives every corner and the device readings.
+A check in the review, whose runs the project does not record, found the shift of stacked short-L loads at ss_m40_1v1 about 3 mV off ngspice. ``tests/test_third_study.py`` solves the third study's sizes at all 25 corners, and compares the shift and gain of the third study and of a copy with every PMOS finger of its load and bias on a table width with ngspice at the ten cold corners with nominal passives. In ``.ci/run`` on commit 5e00ad8 the third study's shift lies within 1.12 mV of ngspice (ss_m40_1v1 within 0.02 mV), and the copy's within 0.34 mV. The stacked NMOS themselves are read within 0.8 %. The 3.4 um load PMOS, read 9 % low because its width bin holds one table width, is the one device of the third study left off its bin's table points, so it is the likely cause of the rest, although that was not run on its own. ``study/amplifier/stacked_shift.md`` gives every corner and the device readings.
 
 The stock method
 ----------------
