@@ -39,7 +39,7 @@ Reading a device
 
 The kit's corner shift of the threshold depends on the instance's total width and area, and for nfet_03v3_nvt on 1/W at every corner, so a device of several fingers is not that many single fingers away from tt. ``wharf.devices.kit`` reads the delvto expression of each kind's subcircuit from the kit's model cards, with the process parameters that the decks use, and gives the instance's delvto and its spread under the kit's mismatch. The lookup takes the difference between the instance's delvto and that of the blended table finger as a rise of the threshold, and moves the logged currents along the slopes by it. ``tests/test_kit.py`` holds the reader to the delvto that ngspice prints for 15 instances of the three kinds at the five processes within 1e-7 V, and its spread to that of 400 instances sampled by ngspice within 0.9 to 1.1.
 
-You can read one device with ``wharf device``. It prints the figures of the whole instance, and a PMOS takes VSG and VSD as positive numbers. ``--vbs`` is the reverse body bias as a positive number (VSB of an NMOS, VBS of a PMOS), and currents are magnitudes.
+You can read one device with ``wharf device``. It prints the figures of the whole instance, and a PMOS takes VSG and VSD as positive numbers. ``--vbs`` is the reverse body bias as a positive number (VSB of an NMOS, VBS of a PMOS), and currents are magnitudes. On commit 5e00ad8 the review's first size reads as follows.
 
 .. code-block:: text
 

@@ -14,8 +14,8 @@ DEFAULT_PATH = "benches/conditions.spice"
 PARAMS = {"shift_step": "shift_step", "input_frequency": "input_frequency", "clatch": "latch_load", "c1": "c1", "c2": "c2"}
 
 # Powers of ten of the SPICE scale suffixes
-SUFFIXES = {"meg": 6, "f": -15, "p": -12, "n": -9, "u": -6, "m": -3, "k": 3, "g": 9, "t": 12}
-NUMBER = re.compile(r"(?P<mantissa>[+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(?P<suffix>meg|[fpnumkgt])?", re.I)
+SUFFIXES = {"meg": 6, "a": -18, "f": -15, "p": -12, "n": -9, "u": -6, "m": -3, "k": 3, "g": 9, "t": 12}
+NUMBER = re.compile(r"(?P<mantissa>[+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(?P<suffix>meg|[afpnumkgt])?", re.I)
 PARAM = re.compile(r"\.param(\s|$)", re.I)
 
 

@@ -6,7 +6,7 @@ import math
 
 import numpy
 
-from wharf import conditions, wiring
+from wharf import conditions, netlist, wiring
 from wharf.cells import amplifier_pair
 from wharf.devices import DEFAULT_FOLDER, DEFAULT_KIT, KINDS, DeviceError, resistor
 from wharf.devices.lookup import INDEX, Bank, lookup
@@ -37,7 +37,6 @@ class Mos:
     source: str
     bulk: str
     half: str = ""
-    group: str = ""
 
 
 @dataclasses.dataclass
@@ -64,9 +63,9 @@ def circuit(table):
         size = table[device.slot]
         half = device.name[1] if device.name[:3] in ("xa_", "xb_") else ""
         devices.append(Mos(device.name, size.device, size.w, size.l, size.fingers, device.drain, device.gate,
-                           device.source, device.bulk, half, device.slot))
+                           device.source, device.bulk, half))
     for name, start, end, inner, size in amplifier_pair.resistor_chains(table).values():
-        nodes = [start] + [inner.format(number) for number in range(1, size.segments)] + [end]
+        nodes = netlist.resistor_nodes(start, end, inner, size.segments)
         resistors += [Resistor(f"{name}{number}", nodes[number - 1], nodes[number], size.w, size.segment_length)
                       for number in range(1, size.segments + 1)]
     return Circuit(devices, resistors)

@@ -42,9 +42,14 @@ def alone_junctions(devices, mos_sizes):
     return found
 
 
+def resistor_nodes(start, end, inner, segments):
+    """The nodes of a resistor of that many segments from start to end; inner.format(number) names those between."""
+    return [start] + [inner.format(number) for number in range(1, segments)] + [end]
+
+
 def resistor_lines(name, start, end, inner, resistor, body="vss"):
     """A resistor in equal segments in series from start to end; inner.format(number) names the nodes between."""
-    nodes = [start] + [inner.format(number) for number in range(1, resistor.segments)] + [end]
+    nodes = resistor_nodes(start, end, inner, resistor.segments)
     return [f"{name}{number} {nodes[number - 1]} {nodes[number]} {body} {resistor.model} "
             f"l={resistor.segment_length:g}" for number in range(1, resistor.segments + 1)]
 

@@ -9,6 +9,8 @@ import sys
 import tomllib
 from pathlib import Path
 
+from wharf.conditions import spice_number
+
 ROOT = Path(__file__).resolve().parents[1]
 SUPPLIES = ("vdd", "vss")
 
@@ -16,10 +18,7 @@ SUPPLIES = ("vdd", "vss")
 SUBSTRATE = "vsubs"
 
 NODE = re.compile(r"[a-z][a-z0-9_]*")
-NUMBER = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpfa])?", re.I)
 INLINE_COMMENT = re.compile(r"\s[$;]")
-SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15,
-         "a": 1e-18, None: 1.0}
 FF = 1e-15
 TOP_KEYS = ("cell", "source", "sha256", "supplies", "between_supplies_ff", "ground_ff", "coupling_ff")
 
@@ -107,13 +106,6 @@ def schematic_nodes(path, cell):
     return found
 
 
-def _farads(text):
-    found = NUMBER.fullmatch(text)
-    if not found:
-        return None
-    return float(found[1]) * SCALE[found[2] and found[2].lower()]
-
-
 def capacitors(path, cell, nodes):
     """(line number, first net, second net, farads) of each capacitor, the nets named as schematic nodes."""
     supplies = set(SUPPLIES) | {SUBSTRATE}
@@ -124,7 +116,7 @@ def capacitors(path, cell, nodes):
         where = f"{path}: line {number}"
         if len(words) != 4:
             raise WiringError(f"{where}: {' '.join(words)!r} is not a capacitor NAME NET NET VALUE")
-        value = _farads(words[3])
+        value = spice_number(words[3])
         if value is None or not math.isfinite(value) or value < 0:
             raise WiringError(f"{where}: {words[0]}: {words[3]!r} is not a capacitance of 0 or more")
 

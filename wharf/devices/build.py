@@ -12,6 +12,7 @@ import numpy
 
 from wharf.devices import (CURRENTS, KINDS, NOISE_FREQUENCIES, NOISE_VDS, NOISE_WIDTH, PROCESSES, SAVED,
                            TEMPERATURES, THRESHOLD_STEP, VBS, VDS, DeviceError, decks)
+from wharf.devices import kit as kit_reader
 
 FORMAT = 2
 FLOOR = 1e-30
@@ -206,7 +207,6 @@ def _sweeps(kind, where, label, shape, gates):
 
 def _check_delvto(kind, process, delvto, path, kit):
     """Hold ngspice's delvto of every table finger to the kit reader's, which the lookup relies on."""
-    from wharf.devices import kit as kit_reader
     for (length_index, width_index), found in numpy.ndenumerate(delvto):
         width, length = kind.widths[width_index], kind.lengths[length_index]
         expected = kit_reader.threshold(kind.name, process, width, length, 1, kit).nominal

@@ -8,11 +8,8 @@ from pathlib import Path
 import numpy
 
 from wharf.devices import DEFAULT_FOLDER, DEFAULT_KIT, PROCESSES, SAVED, TEMPERATURES, DeviceError, kind, kit
-from wharf.devices.table import LOGGED, Group
+from wharf.devices.table import INDEX, LOGGED, Group
 from wharf.devices.table import load as load_table
-
-QUANTITIES = SAVED
-INDEX = {name: position for position, name in enumerate(QUANTITIES)}
 
 
 @dataclasses.dataclass(frozen=True)
@@ -30,27 +27,18 @@ class Instance:
     part: object = dataclasses.field(repr=False, compare=False)
 
     @property
-    def finger_width(self):
-        return self.width / self.fingers
-
-    @property
     def gate_grid(self):
         return self.part.table.vgs
 
     def evaluate(self, vgs, vds, vbs=0.0, shift=0.0, clip=False):
         """Every quantity of the whole instance at the points, as [point, quantity] in the order of
-        QUANTITIES; voltages are magnitudes and shift raises the threshold magnitude further."""
+        SAVED; voltages are magnitudes and shift raises the threshold magnitude further."""
         return self.part.evaluate(vgs, vds, vbs, clip, numpy.asarray(shift) + self.shift) * self.fingers
 
     def at(self, vgs, vds, vbs=0.0, shift=0.0):
         """The quantities of the whole instance at one point, by name."""
         values = self.evaluate(vgs, vds, vbs, shift)[0]
         return {name: float(values[position]) for name, position in INDEX.items()}
-
-    def noise(self, vgs, vds):
-        """Thermal and 1 Hz flicker drain-current noise of the whole instance (A^2/Hz) at zero body bias."""
-        thermal, flicker = self.part.noise(vgs, vds)
-        return thermal * self.fingers, flicker * self.fingers
 
 
 class Lookup:
@@ -94,9 +82,6 @@ class Lookup:
         # Turn the kit's delvto into a rise of the threshold magnitude, which is -delvto for a PMOS
         shift = self.kind.sign * (drawn.nominal - part.delvto)
         return Instance(self.kind.name, width, length, fingers, shift, sigma, part)
-
-    def __call__(self, width, length, fingers, vgs, vds, vbs=0.0):
-        return self.instance(width, length, fingers).at(vgs, vds, vbs)
 
 
 @functools.lru_cache(maxsize=64)

@@ -213,10 +213,11 @@ class Slice:
                               "because ngspice gave nan there")
         return float(thermal), float(flicker)
 
+
 class Group:
     """The devices of one kind, as one flat array so that a point of every device is one gather.
 
-    Each point is cubic in VGS (on the logarithms of currents) and in VDS, and linear in VBS, so the
+    Each point is cubic in VGS and linear in VBS, both on the logarithms of currents, and cubic in VDS, so the
     large-signal transfer stays smooth across grid points; a swing asymmetry of a few mV needs that."""
 
     def __init__(self, members, blocks, table):
