@@ -166,17 +166,15 @@ def test_half_nets_meeting_at_the_axis_fail(layers, monkeypatch):
 
 
 @pytest.mark.parametrize("case, words", [
-    ("shared_header.toml", "topology.header = 'shared'"),
-    ("series_load.toml", "topology.load_resistor = 'series'"),
-    ("stack_of_three.toml", "load.nmos.stack = 3, load.pmos.stack = 3"),
+    ("shared_header.toml", "load.source = 'header', topology.header = 'shared'"),
 ])
 def test_undrawn_topology_fails(layers, case, words):
-    # Only one header a half, no load resistor and unstacked loads are drawn; the rest are for simulation
+    # Loads on the header are drawn only under a header for each half, without a load resistor or stacks
     path = ROOT / "tests" / "cases" / "sizes" / case
     with pytest.raises(LayoutError) as caught:
         amplifier_pair.layout(sizes_module.load(path), layers)
     print(f"error: {caught.value}")
-    assert str(caught.value).startswith(f"{path}: {words}: the layout draws only")
+    assert str(caught.value).startswith(f"{path}: {words}: the layout draws loads on the header only with")
 
 
 def test_output_track_among_gate_inputs_is_refused():

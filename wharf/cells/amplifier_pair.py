@@ -1,6 +1,7 @@
 """Amplifier pair"""
 
 import dataclasses
+import re
 
 import klayout.db as db
 
@@ -34,14 +35,16 @@ CHOICES = {
 CHOSEN_RESISTOR_SLOTS = {"load.resistor": ("topology.load_resistor", "series")}
 STACKED_SLOTS = ("load.nmos", "load.pmos")
 
-# The topology that the layout draws; any other is netlisted for simulation studies only
-DRAWN = {"topology.header": "each_half", "topology.load_resistor": "none"}
+# The only topology in which the layout draws loads on the header, with loads of stack 1; any other with
+# loads on the header is netlisted for simulation studies only
+HEADER_LOADS = {"topology.header": "each_half", "topology.load_resistor": "none"}
 
 # Layout check: the mirror axis in um, the nets drawn on the axis, the band about it where they may
 # differ, and the supply of each channel's dummies. The band holds the met3 bias trunk, 0.33 um wide,
-# and stops short of half a, which keeps 0.5 um from the axis.
+# and stops short of half a, which keeps 0.5 um from the axis. A shared header's node hdr crosses the
+# axis on the header row's track.
 AXIS = 0.0
-SHARED_NETS = ("vdd", "vss", "bias", "r[0-9]*")
+SHARED_NETS = ("vdd", "vss", "bias", "hdr", "r[0-9]*")
 SHARED_BAND = 0.2
 SUPPLIES = {"n": "vss", "p": "vdd"}
 
@@ -63,7 +66,9 @@ CROSSINGS = (("in_*", "out_*"),)
 HEADER_DEVICE = Device("xh", "header.pmos", "hdr", "bias", "vdd", "vdd")
 BIAS_DEVICE = Device("xbias_p", "bias.pmos", "bias", "bias", "vdd", "vdd")
 
-# Rows of half a from the bottom up: devices from the axis outward, the supply of their dummies, flip
+# Rows of half a from the bottom up: devices from the axis outward, the supply of their dummies, flip.
+# Where the topology has no such device, the name stands for a load's stack or for the part of the
+# shared header that each half draws (see _placed).
 ROWS = (
     ("n", ("xa_ln", "xa_n"), "vss", False),
     ("p", ("xa_lp", "xa_p"), "vdd", True),
@@ -100,11 +105,10 @@ TEMPLATE = """\
 .ends
 """
 
-# Nets whose tracks both halves share, the half's input and output, and its trunks from the devices outward
+# Nets whose tracks both halves share, and the half's input and output
 SHARED = ("vdd", "vss", "bias")
 INPUT = "in_a"
 OUTPUT = "out_a"
-TRUNKS = (INPUT, OUTPUT, "hdr_a")
 
 # Floorplan distances in nm
 RING = nm(0.41)
@@ -116,6 +120,9 @@ WELL_TAP_CLEAR = nm(0.6)
 TAP_TRACK_CLEAR = nm(0.6)
 RESISTOR_CLEAR = nm(1.0)
 RESISTOR_TRACK = nm(0.8)
+# Keep each load resistor's urpm 0.5 um from the axis, so that the pair lies 1 um apart (urpm.2 asks 0.84 um)
+RESISTOR_AXIS_CLEAR = nm(0.5)
+RISER_CLEAR = nm(0.2)
 OUTER_CLEAR = nm(0.6)
 TRUNK_CLEAR = nm(0.7)
 RING_WELL = nm(tech.DIFFTAP_10)
@@ -125,17 +132,24 @@ MIRROR = db.Trans(db.Trans.M90, 0, 0)
 
 def undrawn(sizes):
     """The choices of a sizes table that the layout does not draw, as field = value."""
-    found = [f"{slot} = {sizes[slot]!r}" for slot, value in DRAWN.items() if sizes[slot] != value]
-    found += [f"{slot}.stack = {sizes.mos[slot].stack}" for slot in STACKED_SLOTS if sizes.mos[slot].stack != 1]
+    found = []
+    if sizes["load.source"] == "header":
+        found = [f"{slot} = {sizes[slot]!r}" for slot, value in HEADER_LOADS.items() if sizes[slot] != value]
+        found += [f"{slot}.stack = {sizes.mos[slot].stack}" for slot in STACKED_SLOTS if sizes.mos[slot].stack != 1]
+        found = ["load.source = 'header'"] * bool(found) + found
+    header = sizes.mos[HEADER_DEVICE.slot]
+    if sizes["topology.header"] == "shared" and header.fingers % 2:
+        found.append(f"{HEADER_DEVICE.slot}.fingers = {header.fingers} with topology.header = 'shared'")
     return found
 
 
 def _check_drawn(sizes):
     found = undrawn(sizes)
     if found:
-        drawn = ", ".join(f"{slot} = {value!r}" for slot, value in DRAWN.items())
-        raise LayoutError(f"{sizes.path}: {', '.join(found)}: the layout draws only {drawn} and loads of stack 1; "
-                          f"other topologies are netlisted for simulation studies")
+        drawn = ", ".join(f"{slot} = {value!r}" for slot, value in HEADER_LOADS.items())
+        raise LayoutError(f"{sizes.path}: {', '.join(found)}: the layout draws loads on the header only with {drawn} "
+                          f"and loads of stack 1, and a shared header only with an even finger count, because each "
+                          f"half draws half of it; other topologies are netlisted for simulation studies")
 
 
 def _load(half, name, slot, node, supply, bulk, stack):
@@ -186,12 +200,40 @@ def devices(sizes):
     return found
 
 
-def half_b(device):
-    """The device of half b that mirrors one of half a."""
+def half_b(device, name=None):
+    """The device of half b that mirrors one of half a, under its own name or the one given."""
     def net(name):
         return name[:-2] + "_b" if name.endswith("_a") else name
-    return dataclasses.replace(device, name=device.name.replace("xa_", "xb_", 1), drain=net(device.drain),
+    return dataclasses.replace(device, name=name or device.name.replace("xa_", "xb_", 1), drain=net(device.drain),
                                gate=net(device.gate), source=net(device.source), bulk=net(device.bulk))
+
+
+def _placed(sizes):
+    """Every device by name, and for each name of ROWS that the topology lacks, the stack or part in its place."""
+    table = devices(sizes)
+    for name in ("ln", "lp"):
+        members = tuple(device for key, device in table.items() if re.fullmatch(rf"xa_{name}\d+", key))
+        if members:
+            table[f"xa_{name}"] = placer.Stack(members)
+    if sizes["topology.header"] == "shared":
+        table["xa_h"] = placer.Part(HEADER_DEVICE)
+    return table
+
+
+def _mirror_names(group, dummies):
+    """The name in half b of each device and dummy of a group in half a.
+
+    A device split across the axis keeps its name, and the mirror images of its dummies are numbered on
+    from those of half a.
+    """
+    found = {name: name.replace("xa_", "xb_", 1) for plan in group.islands for name in plan.devices}
+    for dummy in dummies:
+        if dummy.name.startswith("xa_"):
+            found[dummy.name] = half_b(dummy).name
+        else:
+            owner, number = dummy.name.rsplit("_d", 1)
+            found[dummy.name] = f"{owner}_d{int(number) + len(dummies)}"
+    return found
 
 
 @dataclasses.dataclass
@@ -201,6 +243,7 @@ class Row:
     flip: bool
     axis: placer.Group = None
     dummies: list = dataclasses.field(default_factory=list)
+    mirrors: dict = dataclasses.field(default_factory=dict)
     gate_zone: routing.Zone = None
     sd_zone: routing.Zone = None
 
@@ -216,24 +259,29 @@ class Row:
 def floorplan(sizes):
     """The three rows of half a with their dummies and track zones; the bias device sits on the axis."""
     _check_drawn(sizes)
-    table = devices(sizes)
+    table = _placed(sizes)
     rows = []
     for name, members, supply, flip in ROWS:
         groups = [placer.single(table[member], sizes.mos[table[member].slot], supply) for member in members]
         rows.append(Row(name, groups, flip))
     rows[-1].axis = placer.single(BIAS_DEVICE, sizes.mos[BIAS_DEVICE.slot], "vdd")
 
-    # Name the dummies that touch a node, and give each row its two zones of tracks
+    # Name the dummies that touch a node and the mirror image of each, and give each row its two zones of tracks
     for row in rows:
-        for group in row.every_group:
-            row.dummies += placer.dummies(group, table)
+        for group in row.groups:
+            found = placer.dummies(group, table)
+            row.dummies += found
+            row.mirrors |= _mirror_names(group, found)
+        if row.axis is not None:
+            row.dummies += placer.dummies(row.axis, table)
         away = -1 if row.flip else 1
         row.gate_zone = routing.Zone(f"{row.name}_gate", away)
         row.sd_zone = routing.Zone(f"{row.name}_sd", -away)
         for group in row.every_group:
             for plan in group.islands:
                 for net in plan.outer_strips:
-                    row.sd_zone.want(net)
+                    if net not in plan.inner:
+                        row.sd_zone.want(net)
         for group in row.every_group:
             for plan in group.islands:
                 for net in plan.gates:
@@ -260,8 +308,9 @@ def schematic_devices(sizes):
     for row in floorplan(sizes):
         for dummy in row.dummies:
             found[dummy.name] = dummy
-            if dummy.name.startswith("xa_"):
-                found[half_b(dummy).name] = half_b(dummy)
+            if dummy.name in row.mirrors:
+                copy = half_b(dummy, row.mirrors[dummy.name])
+                found[copy.name] = copy
     return found
 
 
@@ -272,8 +321,11 @@ def junctions(sizes):
     for row in floorplan(sizes):
         for group in row.groups:
             for name, junction in placer.junctions(group, table).items():
-                found[name] = junction
-                found[name.replace("xa_", "xb_", 1)] = junction
+                mirror = row.mirrors[name]
+                if mirror == name:
+                    # Count both halves of a device split across the axis
+                    junction = placer.Junction(*(2 * value for value in dataclasses.astuple(junction)))
+                found[name] = found[mirror] = junction
         if row.axis is not None:
             found |= placer.junctions(row.axis, table)
     return found
@@ -283,20 +335,20 @@ def netlist_text(sizes, source):
     """The schematic netlist as text."""
     study = undrawn(sizes)
     notes = []
-    contents = "amplifier, diode-connected load, header and the dummies beside its nodes"
+    parts = (["amplifier", "diode-connected load"]
+             + ["series load resistor"] * (sizes["topology.load_resistor"] == "series")
+             + ["header"] * (sizes["topology.header"] == "each_half"))
     if study:
         # Leave the dummies out and estimate the junctions, because no floorplan exists for this topology
         table = devices(sizes)
         geometry = netlist.alone_junctions(table.values(), sizes.mos)
         notes = [f"For simulation studies only: the layout does not draw {', '.join(study)}.",
                  "No dummies; junctions are those of each device drawn alone."]
-        parts = (["amplifier", "diode-connected load"]
-                 + ["series load resistor"] * (sizes["topology.load_resistor"] == "series")
-                 + ["header"] * (sizes["topology.header"] == "each_half"))
         contents = f"{', '.join(parts[:-1])} and {parts[-1]}"
     else:
         table = schematic_devices(sizes)
         geometry = junctions(sizes)
+        contents = f"{', '.join(parts)} and the dummies beside its nodes"
 
     # List the real devices of each group first, then its dummies
     lines = {}
@@ -324,7 +376,7 @@ class Build:
 
 @dataclasses.dataclass
 class Plan:
-    """Where the rows, taps and resistor lie, in nm."""
+    """Where the rows, taps and resistors lie, in nm, and which nets of half a get trunks or cross the axis."""
     rows: list
     resistor_bottom: int
     resistor_track: routing.Track
@@ -342,11 +394,16 @@ class Plan:
     ntap_left: int = 0
     ptap_sides: dict = None
     resistor_nodes: list = None
+    trunk_nets: tuple = ()
+    across: tuple = ()
+    load_bottom: int = None
+    load_zone: routing.Zone = None
 
 
-def _stack(rows, resistor):
-    """Stack the resistor, the rows and their track zones from the bottom up."""
+def _stack(rows, sizes):
+    """Stack the resistors, the rows and their track zones from the bottom up."""
     row_n, row_p, row_h = rows
+    resistor = sizes["bias.resistor"]
     res_width = nm(resistor.w)
     res_pitch = primitives.resistor_pitch(res_width)
     res_bottom = RING + RESISTOR_CLEAR + res_width // 2
@@ -354,6 +411,20 @@ def _stack(rows, resistor):
     res_track = routing.Track("bias", res_top_edge + RESISTOR_TRACK)
 
     n_sd_low = res_track.y + routing.TRACK_PITCH
+
+    # Put each half's load resistor above the bias track, and a track for each of its ends above it
+    load_bottom, load_zone = None, None
+    if sizes["topology.load_resistor"] == "series":
+        load = sizes["load.resistor"]
+        load_width = nm(load.w)
+        load_bottom = res_track.y + routing.TRACK // 2 + RESISTOR_CLEAR + load_width // 2
+        load_top_edge = load_bottom + (load.segments - 1) * primitives.resistor_pitch(load_width) + load_width // 2
+        load_zone = routing.Zone("load_resistor", 1)
+        for net in (OUTPUT, load_node(sizes, "a")):
+            load_zone.want(net)
+        load_zone.place(load_top_edge, RESISTOR_TRACK)
+        n_sd_low = load_zone.tracks[-1].y + routing.TRACK_PITCH
+
     n_sd_edge = n_sd_low + row_n.sd_zone.span - routing.TRACK // 2 + SD_OFFSET
     n_gate_edge = n_sd_edge + row_n.finger_width
     row_n.sd_zone.place(n_sd_edge, SD_OFFSET)
@@ -375,12 +446,19 @@ def _stack(rows, resistor):
     row_h.gate_zone.place(h_gate_edge, GATE_OFFSET)
     ntap_top = h_gate_edge + GATE_OFFSET + row_h.gate_zone.span + TAP_TRACK_CLEAR + RING
 
+    # Give the load node and the header node trunks outside the output's, from the devices outward
+    shared = sizes["topology.header"] == "shared"
+    header = HEADER_DEVICE.drain if shared else "hdr_a"
+    trunk_nets = (INPUT, OUTPUT) + (load_node(sizes, "a"),) * (load_zone is not None) + (header,)
+
     gate_edges = {"n": n_gate_edge, "p": p_gate_edge, "h": h_gate_edge}
-    return Plan(rows, res_bottom, res_track, gate_edges, substrate_tie, ntap_bottom, well_tie, ntap_top)
+    return Plan(rows, res_bottom, res_track, gate_edges, substrate_tie, ntap_bottom, well_tie, ntap_top,
+                trunk_nets=trunk_nets, across=(header,) * shared, load_bottom=load_bottom, load_zone=load_zone)
 
 
 def _zones(plan):
-    return [zone for row in plan.rows for zone in (row.sd_zone, row.gate_zone)]
+    zones = [zone for row in plan.rows for zone in (row.sd_zone, row.gate_zone)]
+    return zones + [plan.load_zone] * (plan.load_zone is not None)
 
 
 def _tracks_of(plan, net):
@@ -395,7 +473,7 @@ def _trunk_nets(plan):
     """
     x = min(plan.device_left, plan.ntap_left) - TRUNK_CLEAR
     found = []
-    for net in TRUNKS:
+    for net in plan.trunk_nets:
         if len(_tracks_of(plan, net)) < 2:
             continue
         if found and found[-1][0] == INPUT:
@@ -414,9 +492,25 @@ def _centred(group):
     return -group.width // 2
 
 
+def _rise(canvas, pad, track, jog=False):
+    """Run a resistor's end pad up to its track in met1, and return the riser's left edge.
+
+    A jog first takes the lower end of a meander out past the joints above it.
+    """
+    x = snap(pad.center().x)
+    if jog:
+        x = snap(pad.left - RISER_CLEAR - primitives.STRIPE // 2)
+        canvas.rect("met1", x - primitives.STRIPE // 2, pad.bottom, pad.right, pad.top)
+    canvas.rect("met1", x - primitives.STRIPE // 2, pad.bottom, x + primitives.STRIPE // 2,
+                track.y + routing.VIA_REACH)
+    primitives.via1(canvas, x, track.y)
+    track.xs.append(x)
+    return x - primitives.STRIPE // 2
+
+
 def place(sizes, layout, layers):
-    """Place half a's rows left of the axis and the bias device on it, with implants, wells, rings and resistor."""
-    plan = _stack(floorplan(sizes), sizes["bias.resistor"])
+    """Place half a's rows left of the axis and the bias device on it, with implants, wells, rings and resistors."""
+    plan = _stack(floorplan(sizes), sizes)
     top = layout.create_cell(NAME)
     half_cell = layout.create_cell(HALF_CELL)
     plan.main = main = primitives.Canvas(layout, top, layers)
@@ -456,13 +550,25 @@ def place(sizes, layout, layers):
     nwell = ntap.enlarged(RING_WELL, RING_WELL)
     main.box("nwell", nwell)
 
+    # Draw half a's load resistor next to the axis, and run each end up to its track
+    load_left = 0
+    if plan.load_zone is not None:
+        load = sizes["load.resistor"]
+        length = nm(load.segment_length)
+        body_left = -(RESISTOR_AXIS_CLEAR + nm(tech.RESISTOR_URPM_END) + nm(tech.RESISTOR_HEAD) + length)
+        drawn = primitives.res_xhigh_po(half, nm(load.w), length, load.segments, body_left, plan.load_bottom)
+        start, end = plan.load_zone.tracks
+        riser = _rise(half, drawn.nodes[0], start, jog=load.segments > 1)
+        _rise(half, drawn.nodes[-1], end)
+        load_left = min(body_left - nm(tech.RESISTOR_HEAD) - RESISTOR_CLEAR, riser - OUTER_CLEAR)
+
     # Size the p-tap ring round everything, trunks included
     resistor = sizes["bias.resistor"]
     res_left = -snap(nm(resistor.segment_length) // 2)
     trunks = _trunk_nets(plan)
     trunk_left = (trunks[-1][1] if trunks else plan.device_left - TRUNK_CLEAR + routing.TRUNK_PITCH) - routing.TRUNK // 2
     inner_left = min(nwell.left - OUTER_CLEAR, res_left - nm(tech.RESISTOR_HEAD) - RESISTOR_CLEAR,
-                     trunk_left - OUTER_CLEAR, plan.device_left - GROUP_GAP)
+                     trunk_left - OUTER_CLEAR, plan.device_left - GROUP_GAP, load_left)
     inner_top = nwell.top + OUTER_CLEAR
     ptap = db.Box(inner_left - RING, 0, -(inner_left - RING), inner_top + RING)
     plan.ptap_sides = primitives.tap_ring(main, "p", ptap, RING)
@@ -532,10 +638,16 @@ def route(plan):
                     primitives.via1(half, x, track.y)
                     track.xs.append(x)
 
+    # Join a shared header's node across the axis on its own row's track
+    for net in plan.across:
+        plan.rows[-1].sd_zone.find(net).xs.append(0)
+
     # Keep the two halves' nets apart at the axis
     for zone in zones:
         for track in zone.tracks:
-            if track.net not in SHARED and max(track.xs) + routing.TRACK_END > -TRACK_SPACE // 2:
+            if track.net in SHARED or track.net in plan.across:
+                continue
+            if max(track.xs) + routing.TRACK_END > -TRACK_SPACE // 2:
                 raise LayoutError(f"track {track.net} of zone {zone.name} reaches its mirror image at the axis")
 
     # Draw the resistor's track in half a too, so that both outputs see the same bias wire below them
@@ -559,6 +671,8 @@ def pins(plan):
         main.label("met2.label", net[:-2] + "_b", -x, track.y)
     track = plan.resistor_track
     main.label("met2.label", "bias", min(track.xs), track.y)
+    for net in plan.across:
+        main.label("met2.label", net, 0, plan.rows[-1].sd_zone.find(net).y)
     # Number the resistor's inner nodes from the bias end, as the netlist does
     for number, node in enumerate(reversed(plan.resistor_nodes), start=1):
         main.label("met1.label", f"r{number}", node.center().x, node.center().y)

@@ -21,6 +21,27 @@ class Device:
 
 
 @dataclasses.dataclass(frozen=True)
+class Stack:
+    """Equal devices in series, the top one first, drawn as consecutive fingers of one island."""
+    devices: tuple
+
+    @property
+    def slot(self):
+        return self.devices[0].slot
+
+
+@dataclasses.dataclass(frozen=True)
+class Part:
+    """The share of a device's fingers that each half draws, for a device split across the axis."""
+    device: Device
+    parts: int = 2
+
+    @property
+    def slot(self):
+        return self.device.slot
+
+
+@dataclasses.dataclass(frozen=True)
 class Junction:
     """Source and drain diffusion of a device, in um2 and um, perimeters with their gate edges."""
     source_area: float
@@ -31,7 +52,10 @@ class Junction:
 
 @dataclasses.dataclass
 class IslandPlan:
-    """Stripes and fingers of one island; each end dummy's gate and outer stripe lie on dummy_net."""
+    """Stripes and fingers of one island; each end dummy's gate and outer stripe lie on dummy_net.
+
+    inner holds the nets whose stripes join nothing, such as the inner nodes of a stack of single fingers.
+    """
     strips: list
     gates: list
     devices: list
@@ -39,6 +63,7 @@ class IslandPlan:
     dummy_left: bool = True
     dummy_right: bool = True
     dummy_names: list = dataclasses.field(default_factory=lambda: [None, None])
+    inner: frozenset = frozenset()
 
     @property
     def fingers(self):
@@ -72,9 +97,41 @@ class Group:
 
 
 def single(device, mos, supply):
-    """One device in one island, sources and drains alternating, with a dummy at each end on supply."""
+    """One device in one island, sources and drains alternating, with a dummy at each end on supply.
+
+    A Stack is drawn as one island of its devices in series, and a Part with its share of the fingers.
+    """
+    if isinstance(device, Stack):
+        return stack(device.devices, mos, supply)
+    if isinstance(device, Part):
+        if mos.fingers % device.parts:
+            raise ValueError(f"{device.device.name}: {mos.fingers} fingers don't split into {device.parts} parts")
+        mos = dataclasses.replace(mos, w=mos.w / device.parts, fingers=mos.fingers // device.parts)
+        device = device.device
     strips = [device.source if k % 2 == 0 else device.drain for k in range(mos.fingers + 1)]
     return Group(mos, [IslandPlan(strips, [device.gate] * mos.fingers, [device.name] * mos.fingers, supply)])
+
+
+def stack(devices, mos, supply):
+    """Devices in series, the top one first, as consecutive fingers of one island with the supply end first.
+
+    Each device has the fingers of mos. The chain runs back and forth once for each finger, so that
+    every finger of a device lies between the same two nodes. An inner node of a single chain stays
+    inside the island, and one that the chain passes more than once is left to the routing to join.
+    """
+    chain = [devices[-1].source] + [device.drain for device in reversed(devices)]
+    upward = [device.name for device in reversed(devices)]
+    strips, owners = [chain[0]], []
+    for finger in range(mos.fingers):
+        if finger % 2 == 0:
+            strips += chain[1:]
+            owners += upward
+        else:
+            strips += chain[-2::-1]
+            owners += upward[::-1]
+    gates = [devices[0].gate] * len(owners)
+    inner = frozenset(net for net in chain[1:-1] if strips.count(net) == 1)
+    return Group(mos, [IslandPlan(strips, gates, owners, supply, inner=inner)])
 
 
 def dummies(group, table):
@@ -101,7 +158,8 @@ def draw_group(canvas, group, x, y, flip, short_nets=()):
     drawn = []
     for plan in group.islands:
         island = primitives.mos_island(canvas, group.finger_width, nm(group.mos.l), plan.strips, plan.gates,
-                                       plan.dummy_left, plan.dummy_right, x, y, flip, plan.dummy_net, short_nets)
+                                       plan.dummy_left, plan.dummy_right, x, y, flip, plan.dummy_net, short_nets,
+                                       plan.inner)
         real = iter(plan.devices)
         for channel in island.channels:
             if not channel.dummy:

@@ -138,13 +138,14 @@ def island_width(fingers, length):
 
 
 def mos_island(canvas, finger_width, length, strips, gates, dummy_left=False, dummy_right=False,
-               x=0, y=0, flip=False, dummy_net=None, short_nets=()):
+               x=0, y=0, flip=False, dummy_net=None, short_nets=(), bare_nets=()):
     """Draw one diffusion island of fingers, without implants; sizes in nm.
 
     strips are the nets of the source and drain stripes, gates those of the fingers between them. A
     dummy gets a new outer stripe on dummy_net (the end stripe's net if None), tied to its gate in li1.
     x is the left diffusion edge, y the diffusion edge on the gate side; gates face +y, or -y with flip.
-    A stripe on one of short_nets has met1 only over its first SHORT_MCONS contacts from the far side.
+    A stripe on one of short_nets has met1 only over its first SHORT_MCONS contacts from the far side,
+    and one on bare_nets has no met1 and is no terminal.
     """
     if len(strips) != len(gates) + 1:
         raise ValueError(f"{len(gates)} gates need {len(gates) + 1} stripes, not {len(strips)}")
@@ -175,6 +176,9 @@ def mos_island(canvas, finger_width, length, strips, gates, dummy_left=False, du
         for row in contact_rows:
             local.rect("licon1", centre - CONTACT // 2, row, centre + CONTACT // 2, row + CONTACT)
         local.rect("li1", centre - CONTACT // 2, li_low, centre + CONTACT // 2, li_high)
+        if net in bare_nets:
+            continue
+
         # Keep met1 of a short stripe off the gates, and let its li1 carry the current along the finger
         rows = mcon_rows[:SHORT_MCONS] if net in short_nets else mcon_rows
         for row in rows:
