@@ -372,17 +372,33 @@ class Figures:
 
 
 def evaluate(table, corner, c1=None, c2=None, folder=DEFAULT_FOLDER, kit=DEFAULT_KIT, with_mismatch=True,
-             schematic=False):
+             schematic=False, wiring=None):
     """Every figure of the pair at one corner, of the drawn cell unless schematic is set; C1 and C2
-    default to the bench conditions."""
-    bench = conditions.load()
+    default to the bench conditions. The drawn cell's wiring is the committed table unless another
+    is given."""
+    bench = _conditions()
     cell = circuit(table)
-    drawn = None if schematic else _wiring(amplifier_pair.NAME)
+    drawn = None if schematic else wiring or _wiring(amplifier_pair.NAME)
     solver = Solver(cell, corner, folder, kit, drawn)
     figures = _figures(solver, corner, bench, bench.c1 if c1 is None else c1, bench.c2 if c2 is None else c2)
     if with_mismatch:
         figures.spreads["gain_difference_pct"] = _gain_mismatch(solver, corner)
     return figures
+
+
+def _conditions():
+    """The bench conditions, read again only when their file changes."""
+    path = conditions.ROOT / conditions.DEFAULT_PATH
+    try:
+        stamp = path.stat().st_mtime_ns
+    except FileNotFoundError:
+        stamp = None
+    return _read_conditions(stamp)
+
+
+@functools.lru_cache(maxsize=4)
+def _read_conditions(stamp):
+    return conditions.load()
 
 
 def _wiring(cell):
@@ -431,6 +447,9 @@ def _figures(solver, corner, bench, c1, c2):
     resistance = numpy.linalg.solve(conductance[numpy.ix_(inner, inner)], test)[out_a]
     values["gain"] = gain
     values["gm_us"] = gain / resistance * 1e6
+
+    # Keep the output node's own capacitance for the noise budget; no bench prints it
+    values["out_ff"] = capacitance[place["out_a"], place["out_a"]] * 1e15
 
     # Take the swing asymmetry at plus and minus the bench's step, starting Newton from the small-signal response
     step = bench.shift_step

@@ -39,6 +39,14 @@ class Wiring:
         """Coupling between two nodes in farads, 0 where the table has none."""
         return self.coupling.get(tuple(sorted((first, second))), 0.0)
 
+    def carried(self, nodes):
+        """The table cut down to the nodes of another circuit, as a first guess of its wiring before it
+        is drawn; the wiring of the nodes that it lacks is dropped."""
+        nodes = set(nodes)
+        return dataclasses.replace(self, ground={node: value for node, value in self.ground.items() if node in nodes},
+                                   coupling={pair: value for pair, value in self.coupling.items()
+                                             if set(pair) <= nodes})
+
 
 def _lines(path):
     """(line number, fields) of each element and dot line, with continuations joined and comments dropped."""

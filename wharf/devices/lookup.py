@@ -1,5 +1,6 @@
 """Device lookup"""
 
+import collections
 import dataclasses
 import functools
 import math
@@ -10,6 +11,8 @@ import numpy
 from wharf.devices import DEFAULT_FOLDER, DEFAULT_KIT, PROCESSES, SAVED, TEMPERATURES, DeviceError, kind, kit
 from wharf.devices.table import INDEX, LOGGED, Group
 from wharf.devices.table import load as load_table
+
+KEPT_INSTANCES = 32
 
 
 @dataclasses.dataclass(frozen=True)
@@ -40,6 +43,11 @@ class Instance:
         values = self.evaluate(vgs, vds, vbs, shift)[0]
         return {name: float(values[position]) for name, position in INDEX.items()}
 
+    def noise(self, vgs, vds):
+        """Thermal drain noise and flicker noise at 1 Hz (A^2/Hz) of the whole instance at zero body bias."""
+        thermal, flicker = self.part.noise(vgs, vds)
+        return thermal * self.fingers, flicker * self.fingers
+
 
 class Lookup:
     """One device kind at one process and temperature, read from its table and the kit's model cards."""
@@ -55,15 +63,19 @@ class Lookup:
         self.kit = kit_name
         self.table = load_table(kind_name, process, temperature, str(folder), kit_name)
         self.name = self.table.name
-        self.instances = {}
+        self.instances = collections.OrderedDict()
 
     def instance(self, width, length, fingers, separate=False):
         """A device of total width `width` um in `fingers` fingers of length `length` um; with separate,
         each finger is an instance of its own, as an extraction lists them, and takes its own threshold
         shift and mismatch from the kit."""
         key = (width, length, fingers, separate)
-        if key not in self.instances:
-            self.instances[key] = self._instance(width, length, fingers, separate)
+        if key in self.instances:
+            self.instances.move_to_end(key)
+            return self.instances[key]
+        self.instances[key] = self._instance(width, length, fingers, separate)
+        while len(self.instances) > KEPT_INSTANCES:
+            self.instances.popitem(last=False)
         return self.instances[key]
 
     def _instance(self, width, length, fingers, separate):

@@ -1,5 +1,6 @@
 """Table lookup"""
 
+import collections
 import functools
 import math
 import zipfile
@@ -13,6 +14,7 @@ from wharf.devices import kit as kit_cards
 INDEX = {name: position for position, name in enumerate(SAVED)}
 LOGGED = len(CURRENTS)
 FLOOR = 1e-30
+KEPT_SLICES = 16
 
 
 class Table:
@@ -82,7 +84,7 @@ class Table:
         self.noise_vds = numpy.asarray(arrays["noise_vds"], dtype=float)
         self.noise = numpy.asarray(arrays["noise"], dtype=float)
         self.noise_stored = numpy.log(numpy.maximum(self.noise, FLOOR))
-        self.slices = {}
+        self.slices = collections.OrderedDict()
 
     def _block(self, length_index, width_index):
         """One (length, width) block with currents and conductances as logarithms, so weak inversion
@@ -122,6 +124,7 @@ class Table:
         """The table at one channel length and finger width, for one finger."""
         key = (round(length, 6), round(width, 6))
         if key in self.slices:
+            self.slices.move_to_end(key)
             return self.slices[key]
         for label, value, grid in (("L", length, self.lengths), ("finger W", width, self.widths)):
             if not grid[0] - 1e-9 <= value <= grid[-1] + 1e-9:
@@ -154,6 +157,10 @@ class Table:
         noise = (1 - length_weight) * self.noise_stored[length_index] + length_weight * self.noise_stored[length_index + 1]
         found = Slice(self, length, width, stored, noise, delvto)
         self.slices[key] = found
+
+        # Forget the oldest slices, because a sizing search asks for thousands of sizes
+        while len(self.slices) > KEPT_SLICES:
+            self.slices.popitem(last=False)
         return found
 
 
