@@ -4,7 +4,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from wharf import cells, conditions, corners, inverter, netlist, sizes, wiring
+from wharf import budget, cells, conditions, corners, inverter, netlist, sizes, sizing, wiring
 from wharf.devices import DEFAULT_FOLDER, KINDS, PROCESSES, TEMPERATURES, DeviceError
 from wharf.devices import build as device_build
 from wharf.devices.lookup import lookup
@@ -110,6 +110,57 @@ def _device(arguments):
         print(f"{label} = {value:.6g}")
 
 
+def _size(arguments):
+    for topology in arguments.topology or ():
+        if topology not in sizing.TOPOLOGIES:
+            raise sizing.SearchError(f"--topology {topology}: not one of {', '.join(sizing.TOPOLOGIES)}")
+    _, record = sizing.size(arguments.out, arguments.topology, arguments.seed, arguments.evaluations, arguments.jobs,
+                            arguments.rounds, not arguments.no_draw, arguments.screening)
+    print(f"wrote {arguments.out} ({record['topology']}, gain ratio {record['gain_ratio_before']:.3f} before and "
+          f"{record['gain_ratio']:.3f} after, {record['rounds']} rounds)")
+
+
+def _budget(arguments):
+    _check_defaults(arguments, (("sizes", DEFAULT_SIZES, "sizes file"),))
+    table = sizes.load(arguments.sizes)
+    bench = conditions.load()
+    c1, c2 = table.capacitors.get("c1", bench.c1), table.capacitors.get("c2", bench.c2)
+    chosen = corners.read(arguments.limits) if arguments.corner == "all" else [corners.named(arguments.corner,
+                                                                                             arguments.limits)]
+
+    # Take every row at the corner where its total lies nearest its limit
+    worst = {}
+    for corner in chosen:
+        figures = inverter.evaluate(table, corner, c1, c2)
+        found = budget.terms(figures, corner, c1, c2, table=table)
+        for total in budget.totals(found, arguments.limits):
+            room = budget_room(total)
+            if total.row not in worst or room < worst[total.row][0]:
+                worst[total.row] = (room, corner.name, total)
+    for row, (_, corner, total) in worst.items():
+        bounds = " ".join(f"{label} {value:g}" for label, value in (("min", total.low), ("max", total.high))
+                          if value is not None)
+        print(f"{row} at {corner}: {total.value:.4g} {total.unit} ({bounds}, {'met' if total.met else 'unmet'})")
+        for term in total.terms:
+            limit = "" if term.budget is None else f" of {term.budget:g}"
+            print(f"  {term.name} = {term.value:.4g} {term.unit}{limit} ({term.note})")
+    return 0 if all(total.met for _, _, total in worst.values()) else 1
+
+
+def budget_room(total):
+    """How far a row's total lies inside its limits, as a fraction of the limit; negative when unmet. A row
+    that counts terms outside their budgets is as near its limit as its nearest term."""
+    if budget.ROWS[total.row][1] == "count":
+        return min((term.budget - abs(term.value)) / term.budget if term.kind not in ("least", "figure")
+                   else (term.value - term.budget) / term.budget for term in total.terms if term.budget)
+    rooms = []
+    if total.low is not None:
+        rooms.append((total.value - total.low) / abs(total.low) if total.low else total.value)
+    if total.high is not None:
+        rooms.append((total.high - total.value) / abs(total.high) if total.high else -total.value)
+    return min(rooms)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="wharf")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -164,12 +215,35 @@ def main(argv=None):
     device.add_argument("--tables", default=str(DEFAULT_FOLDER), help="table folder (default build/devices)")
     device.set_defaults(action=_device)
 
+    search = commands.add_parser("size", help="search the amplifier pair's sizes, C1 and C2 under every row, then "
+                                                "draw, extract and search again until the input capacitance settles")
+    search.add_argument("--out", default=DEFAULT_SIZES, help=f"sizes file to write (default {DEFAULT_SIZES})")
+    search.add_argument("--topology", action="append", help="a topology to search (default every one: "
+                                                            f"{', '.join(sizing.TOPOLOGIES)})")
+    search.add_argument("--seed", type=int, default=sizing.SEED, help=f"seed of the search (default {sizing.SEED})")
+    search.add_argument("--screening", type=int, default=sizing.SCREENING,
+                        help=f"evaluations of the screening search of each topology (default {sizing.SCREENING})")
+    search.add_argument("--evaluations", type=int, default=sizing.EVALUATIONS,
+                        help=f"evaluations of the search of the chosen topology, and half as many for each later "
+                             f"round (default {sizing.EVALUATIONS})")
+    search.add_argument("--jobs", type=int, default=1, help="worker processes")
+    search.add_argument("--rounds", type=int, default=sizing.MAX_ROUNDS,
+                        help=f"most rounds of drawing and extraction (default {sizing.MAX_ROUNDS})")
+    search.add_argument("--no-draw", action="store_true", help="write the sizes of the first search without drawing")
+    search.set_defaults(action=_size)
+
+    report = commands.add_parser("budget", help="print every budget term of each row at its worst corner")
+    report.add_argument("--corner", default="all", help="a corner of the specification by name, or all (default)")
+    report.add_argument("--sizes", default=DEFAULT_SIZES, help=f"sizes file (default {DEFAULT_SIZES})")
+    report.add_argument("--limits", default=str(corners.DEFAULT_LIMITS), help="specification with the rows and corners")
+    report.set_defaults(action=_budget)
+
     arguments = parser.parse_args(argv)
     try:
         status = arguments.action(arguments)
     except (DefaultPathError, sizes.SizesError, tech.TechError, cells.CellError, netlist.NetlistError, LayoutError,
             check.CheckError, corners.CornerError, DeviceError, inverter.SolveError, conditions.ConditionsError,
-            wiring.WiringError) as error:
+            wiring.WiringError, sizing.SearchError, budget.BudgetError) as error:
         print(f"wharf {arguments.command}: {error}", file=sys.stderr)
         return 1
     return status or 0

@@ -21,6 +21,12 @@ STACK_KEY = "stack"
 RESISTOR_KEYS = ("device", "w", "l", "segments")
 TOP = "the top level"
 
+# Tables that no cell asks for: the storage capacitors in pF, and the record of the search that wrote the file
+CAPACITOR_KEYS = ("c1_pf", "c2_pf")
+SEARCH_KEYS = {"command": str, "topology": str, "seed": int, "evaluations": int, "rounds": int, "cin_ff": list,
+               "gain_ratio_before": float, "gain_ratio": float}
+KINDS_OF_VALUE = {str: "a string", int: "a whole number", float: "a number", list: "a list"}
+
 
 class SizesError(ValueError):
     """A sizes file that can't be used, with the file and field named."""
@@ -65,6 +71,8 @@ class Sizes:
     mos: dict
     resistors: dict
     choices: dict
+    capacitors: dict = dataclasses.field(default_factory=dict)
+    search: dict = dataclasses.field(default_factory=dict)
 
     def __getitem__(self, slot):
         for group in (self.mos, self.resistors, self.choices):
@@ -250,8 +258,12 @@ def load(path):
     modules = cells.modules()
     mos, resistors, choices = {}, {}, {}
 
-    # Refuse stray keys first, so that a misspelt table is named instead of reported as missing
-    _refuse_strays(path, table, *_schema(modules))
+    # Read the tables that belong to the block, then refuse stray keys, so that a misspelt table is named
+    # instead of reported as missing
+    capacitors = _capacitors(path, table.pop("capacitors", None))
+    search = _search(path, table.pop("search", None))
+    schema, optional = _schema(modules)
+    _refuse_strays(path, table, schema, optional)
 
     # Check every slot of every cell
     for cell in modules:
@@ -269,4 +281,37 @@ def load(path):
                 resistors[slot] = _resistor(path, table, slot)
             elif choices[choice] == value:
                 raise SizesError(f"{path}: {slot}: missing, and {choice} = {value!r} needs it")
-    return Sizes(path, mos, resistors, choices)
+    return Sizes(path, mos, resistors, choices, capacitors, search)
+
+
+def _capacitors(path, table):
+    """C1 and C2 in farads, from a [capacitors] table in pF, or none."""
+    if table is None:
+        return {}
+    if not isinstance(table, dict):
+        raise SizesError(f"{path}: capacitors: {_shown(table)} where a table is wanted")
+    for key in table:
+        if key not in CAPACITOR_KEYS:
+            raise SizesError(f"{path}: capacitors.{_name((key,))}: unknown key; capacitors takes "
+                             f"{', '.join(CAPACITOR_KEYS)}")
+    return {key.removesuffix("_pf"): _number(path, {"capacitors": table}, f"capacitors.{key}") * 1e-12
+            for key in CAPACITOR_KEYS}
+
+
+def _search(path, table):
+    """The record of the search that wrote the file, checked for form, or none."""
+    if table is None:
+        return {}
+    if not isinstance(table, dict):
+        raise SizesError(f"{path}: search: {_shown(table)} where a table is wanted")
+    for key, value in table.items():
+        if key not in SEARCH_KEYS:
+            raise SizesError(f"{path}: search.{_name((key,))}: unknown key; search takes {', '.join(SEARCH_KEYS)}")
+        wanted = SEARCH_KEYS[key]
+        fits = isinstance(value, (int, float)) and not isinstance(value, bool) if wanted is float else \
+            isinstance(value, wanted) and not isinstance(value, bool)
+        if not fits:
+            raise SizesError(f"{path}: search.{key}: {value!r} is not {KINDS_OF_VALUE[wanted]}")
+        if key == "cin_ff" and not all(isinstance(item, (int, float)) and not isinstance(item, bool) for item in value):
+            raise SizesError(f"{path}: search.cin_ff: {value!r} is not a list of capacitances in fF")
+    return dict(table)

@@ -394,6 +394,7 @@ class Plan:
     ntap_left: int = 0
     ptap_sides: dict = None
     resistor_nodes: list = None
+    load_nodes: list = dataclasses.field(default_factory=list)
     trunk_nets: tuple = ()
     across: tuple = ()
     load_bottom: int = None
@@ -558,6 +559,7 @@ def place(sizes, layout, layers):
         body_left = -(RESISTOR_AXIS_CLEAR + nm(tech.RESISTOR_URPM_END) + nm(tech.RESISTOR_HEAD) + length)
         drawn = primitives.res_xhigh_po(half, nm(load.w), length, load.segments, body_left, plan.load_bottom)
         start, end = plan.load_zone.tracks
+        plan.load_nodes = drawn.nodes[1:-1]
         riser = _rise(half, drawn.nodes[0], start, jog=load.segments > 1)
         _rise(half, drawn.nodes[-1], end)
         load_left = min(body_left - nm(tech.RESISTOR_HEAD) - RESISTOR_CLEAR, riser - OUTER_CLEAR)
@@ -676,6 +678,11 @@ def pins(plan):
     # Number the resistor's inner nodes from the bias end, as the netlist does
     for number, node in enumerate(reversed(plan.resistor_nodes), start=1):
         main.label("met1.label", f"r{number}", node.center().x, node.center().y)
+
+    # Name the load resistors' joints from the output end in both halves, so that the extraction keeps them
+    for number, node in enumerate(plan.load_nodes, start=1):
+        main.label("met1.label", f"rl{number}_a", node.center().x, node.center().y)
+        main.label("met1.label", f"rl{number}_b", -node.center().x, node.center().y)
 
 
 def layout(sizes, layers):
