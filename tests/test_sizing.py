@@ -61,6 +61,12 @@ def test_check_shortfall_just_past_its_limit(sense, limit, value, short):
     assert (check.shortfall > 0) == short
 
 
+@pytest.mark.parametrize("value", [math.nan, math.inf, -math.inf])
+def test_check_of_a_value_that_is_not_a_number_is_never_met(value):
+    for sense in ("min", "max", "abs"):
+        assert sizing.Check("tt", "row", value, 1.0, sense).shortfall == math.inf
+
+
 def test_check_bounds_take_the_margin_inwards():
     tt = corners.named("tt", LIMITS)
     assert sizing._check(tt, "row", 1.0, 14.0, "min", 0.05).limit == pytest.approx(14.7)

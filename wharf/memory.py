@@ -211,6 +211,9 @@ class Model:
             raise MemoryFigureError(f"memory error at {self.corner.name}: the periodic decisions give 2A = {gain:.4g}, "
                                     "so no error can be referred to the input")
         errors = [(self.decision(after[vid], vid) - decisions[vid]) / gain for vid in (decided, -decided)]
+        if not all(map(math.isfinite, errors)):
+            raise MemoryFigureError(f"memory error at {self.corner.name}: the decisions after an opposite period "
+                                    f"are not finite ({errors[0]!r}, {errors[1]!r})")
         return Memory(errors[0], errors[1], gain)
 
     # Previous period

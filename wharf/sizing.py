@@ -183,7 +183,10 @@ class Check:
 
     @property
     def shortfall(self):
-        """How far the value lies past its limit, over the limit; 0 when met."""
+        """How far the value lies past its limit, over the limit; 0 when met, and infinite for a value
+        that is not a number."""
+        if not math.isfinite(self.value):
+            return math.inf
         if self.sense == "min":
             return max(0.0, (self.limit - self.value) / abs(self.limit))
         if self.sense == "abs":
@@ -265,6 +268,10 @@ def assess(candidate, chosen, wiring=None, margin=MARGIN, full=False):
             break
     gains = [result.values["gain"] for result in figures.values()]
     ratio = max(gains) / min(gains)
+    if not math.isfinite(penalty):
+        bad = next(check for check in found if not math.isfinite(check.value))
+        return Assessment(FAILED_PENALTY, FAILED_PENALTY, ratio, found, figures,
+                          f"{bad.corner}: {bad.name} is {bad.value!r}")
     return Assessment(ratio + 100.0 * penalty, penalty, ratio, found, figures)
 
 
