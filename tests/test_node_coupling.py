@@ -1,17 +1,23 @@
 """Node capacitance and coupling of the two halves"""
 
-from simulate import simulate
+from simulate import ROOT, simulate
 
+from wharf import sizes
 from wharf import wiring as wiring_table
 
 CONFIG = "signoff/offset_comparator.toml"
+SIZES = ROOT / "targets/comparator_1v2.sizes.toml"
 OP_FIGURES = ["cdg_n", "cgdo_n", "cdg_p", "cgdo_p"]
 
 # Figures of half a with their mirror images in half b
-PAIRS = [(f"cap_{node}_a_ff", f"cap_{node}_b_ff") for node in ("in", "out", "hdr")]
+PAIRS = [(f"cap_{node}_a_ff", f"cap_{node}_b_ff") for node in ("in", "out")]
 PAIRS += [(f"c_{name}_a_ff", f"c_{name}_b_ff")
-          for name in ("in_out", "in_hdr", "out_hdr", "out_vdd", "out_vss", "hdr_vdd", "in_vss")]
+          for name in ("in_out", "in_hdr", "out_hdr", "out_vdd", "out_vss", "in_vss")]
 PAIRS += [("c_in_a_out_b_ff", "c_out_a_in_b_ff")]
+
+# Figures of the header nodes, in pairs for a header in each half and alone for a shared one
+HEADER_PAIRS = [("cap_hdr_a_ff", "cap_hdr_b_ff"), ("c_hdr_vdd_a_ff", "c_hdr_vdd_b_ff")]
+SHARED_HEADER = ["cap_hdr_ff", "c_hdr_vdd_ff"]
 
 # Least difference that counts, for couplings of almost nothing
 FLOOR_FF = 0.05
@@ -38,13 +44,19 @@ def test_in_to_out_coupling_matches_device_capacitances(tmp_path):
 
 
 def test_extracted_halves_match(tmp_path):
-    needed = [name for pair in PAIRS for name in pair]
+    shared = sizes.load(SIZES)["topology.header"] == "shared"
+    pairs = PAIRS if shared else PAIRS + HEADER_PAIRS
+    alone = SHARED_HEADER if shared else []
+    print(f"  {SIZES.name}: {'one shared header' if shared else 'a header in each half'}")
+    needed = [name for pair in pairs for name in pair] + alone
     found = simulate(CONFIG, ["node_coupling"], "tt", tmp_path / "sim", needed={"node_coupling": needed},
                      schematic=False)["node_coupling"]
+    for name in alone:
+        print(f"  {name} {found[name]:.3f} fF, on the axis with no mirror image")
 
     # Print every pair before judging any
     apart = []
-    for first, second in PAIRS:
+    for first, second in pairs:
         a, b = found[first], found[second]
         allowed = max(0.01 * max(abs(a), abs(b)), FLOOR_FF)
         print(f"  {first} {a:.3f} fF, {second} {b:.3f} fF, difference {a - b:+.3f} fF (allowed {allowed:.3f})")
