@@ -3,7 +3,7 @@ amplifier_pair open-loop gain, gm, current and swing asymmetry
 .include ../cells/amplifier_pair.spice
 .include conditions.spice
 .param vdd=1.2
-.param diff=0
+.param diff=1
 .csparam diff={diff}
 .csparam shift_step={shift_step}
 

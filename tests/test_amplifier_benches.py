@@ -1,8 +1,11 @@
 """Amplifier drive modes, input and phi1 benches"""
 
 import simulate
+from simulate import ROOT
+from wharf import sizes
 
 CONFIG = "signoff/offset_comparator.toml"
+SIZES = ROOT / "targets/comparator_1v2.sizes.toml"
 CORNER = "tt"
 C1_FF, C2_FF = 1000.0, 500.0
 
@@ -15,13 +18,12 @@ def simulate_at(benches, folder, setting, needed):
     return simulate.figures(output, benches, f"{CORNER} {setting}", needed, where)
 
 
-def test_drive_modes_agree_with_own_headers(tmp_path):
-    # Run the bench with one half moving, then with both moving in opposite directions
+def test_drive_modes(tmp_path):
+    # Run the bench with one half moving, then with both moving in opposite directions, as phi2 does
     names = ["gain", "gm_us", "shift_mv"]
-    single = simulate.simulate(CONFIG, ["amplifier"], CORNER, tmp_path / "single",
-                               needed={"amplifier": names})["amplifier"]
-    differential = simulate_at(["amplifier"], tmp_path / "differential", "diff=1.0",
-                               needed={"amplifier": names})["amplifier"]
+    single = simulate_at(["amplifier"], tmp_path / "single", "diff=0.0", needed={"amplifier": names})["amplifier"]
+    differential = simulate.simulate(CONFIG, ["amplifier"], CORNER, tmp_path / "differential",
+                                     needed={"amplifier": names})["amplifier"]
 
     # Print every figure before judging any
     apart = []
@@ -31,7 +33,12 @@ def test_drive_modes_agree_with_own_headers(tmp_path):
         print(f"  {name}: one half moving {one:.5g}, both moving {both:.5g}, allowed difference {allowed:.3g}")
         if abs(both - one) > allowed:
             apart.append(f"{name} {one:.5g} against {both:.5g}")
-    assert not apart, "drive modes differ on the committed cell: " + "; ".join(apart)
+
+    # Halves with their own headers are independent; a shared header couples them, so the modes part
+    if sizes.load(SIZES)["topology.header"] == "each_half":
+        assert not apart, "drive modes differ on a cell whose halves have their own headers: " + "; ".join(apart)
+    else:
+        assert any(item.startswith("gain") for item in apart), "a shared header gives the same gain in both modes"
 
 
 def test_input_bench_gain_matches_amplifier(tmp_path):
