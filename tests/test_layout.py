@@ -148,6 +148,15 @@ def test_axis_device_off_grid_fails(layers):
     assert "xbias_p" in str(caught.value) and "can't be centred on the axis" in str(caught.value)
 
 
+def test_axis_resistor_off_grid_fails(layers):
+    # The bias resistor lies across the axis, so its segments need an even count of grid steps
+    chosen = sizes_module.load(ROOT / "tests" / "cases" / "sizes" / "bias_resistor_odd_segments.toml")
+    with pytest.raises(LayoutError) as caught:
+        amplifier_pair.layout(chosen, layers)
+    print(f"error: {caught.value}")
+    assert "bias.resistor.l: segments of 31.455 um" in str(caught.value)
+
+
 def test_half_nets_meeting_at_the_axis_fail(layers, monkeypatch):
     # Without the inner dummies and the gap at the axis, out_a's track would run into its mirror image out_b
     single = amplifier_pair.placer.single

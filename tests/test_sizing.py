@@ -50,6 +50,14 @@ def test_candidate_writes_a_sizes_file_that_reads_back(tmp_path, topology):
         {**sizing.values_of(found.sizes, found.c1, found.c2)})
 
 
+@pytest.mark.parametrize("position", [0.0, 0.13, 0.5, 0.77, 1.0])
+def test_bias_resistor_segments_centre_on_the_axis(position):
+    found = sizing.candidate("each_half_series_vdd", _point("each_half_series_vdd", position))
+    steps = round(found.sizes.resistors["bias.resistor"].segment_length / sizes.GRID)
+    print(f"  bias resistor segment {found.sizes.resistors['bias.resistor'].segment_length} um, {steps} grid steps")
+    assert steps % 2 == 0
+
+
 # Checks just past each kind of limit, and the worst of unequal values in both orders
 @pytest.mark.parametrize("sense, limit, value, short", [
     ("min", 14.0, 14.0, False), ("min", 14.0, 13.99, True),

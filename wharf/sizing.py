@@ -121,18 +121,17 @@ def variables(topology):
     return found
 
 
-def _grid(value):
-    return round(round(value / sizes_module.GRID) * sizes_module.GRID, 3)
-
-
 def _mos(kind, length, finger, fingers=1, stack=1):
     device = "nfet_01v8_lvt" if kind == "n" else "pfet_01v8_lvt"
     return sizes_module.Mos(device, round(finger * fingers, 3), length, fingers, stack)
 
 
-def _resistor(length, width, segment):
+def _resistor(length, width, segment, steps=1):
+    """A resistor in segments of at most segment um, each a whole number of steps of the grid."""
     segments = max(1, math.ceil(length / segment))
-    return sizes_module.Resistor("res_xhigh_po", width, round(_grid(length / segments) * segments, 3), segments)
+    pitch = steps * sizes_module.GRID
+    each = round(round(length / segments / pitch) * pitch, 3)
+    return sizes_module.Resistor("res_xhigh_po", width, round(each * segments, 3), segments)
 
 
 @dataclasses.dataclass
@@ -151,7 +150,8 @@ def candidate(topology, values, path="search"):
         mos[slot] = _mos(slot[-4], values[f"{slot}.l"], values[f"{slot}.finger"], int(values[f"{slot}.fingers"]))
     for slot in ("load.nmos", "load.pmos"):
         mos[slot] = _mos(slot[-4], values[f"{slot}.l"], values[f"{slot}.finger"], stack=int(values[f"{slot}.stack"]))
-    resistors = {"bias.resistor": _resistor(values["bias.resistor.l"], BIAS_RESISTOR_WIDTH, BIAS_SEGMENT)}
+    # Centre the bias resistor's segments on the axis, which takes an even count of grid steps
+    resistors = {"bias.resistor": _resistor(values["bias.resistor.l"], BIAS_RESISTOR_WIDTH, BIAS_SEGMENT, 2)}
     if "load.resistor.l" in values:
         resistors["load.resistor"] = _resistor(values["load.resistor.l"], LOAD_RESISTOR_WIDTH, LOAD_SEGMENT)
     table = sizes_module.Sizes(Path(path), mos, resistors, dict(TOPOLOGIES[topology]))

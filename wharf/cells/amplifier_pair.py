@@ -566,7 +566,10 @@ def place(sizes, layout, layers):
 
     # Size the p-tap ring round everything, trunks included
     resistor = sizes["bias.resistor"]
-    res_left = -snap(nm(resistor.segment_length) // 2)
+    if nm(resistor.segment_length) % (2 * nm(tech.GRID)):
+        raise LayoutError(f"{sizes.path}: bias.resistor.l: segments of {resistor.segment_length:g} um are an odd "
+                          f"number of {tech.GRID} um grid steps, so the resistor can't be centred on the axis")
+    res_left = -nm(resistor.segment_length) // 2
     trunks = _trunk_nets(plan)
     trunk_left = (trunks[-1][1] if trunks else plan.device_left - TRUNK_CLEAR + routing.TRUNK_PITCH) - routing.TRUNK // 2
     inner_left = min(nwell.left - OUTER_CLEAR, res_left - nm(tech.RESISTOR_HEAD) - RESISTOR_CLEAR,
