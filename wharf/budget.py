@@ -230,7 +230,8 @@ def terms(figures, corner, c1, c2, estimates=ESTIMATES, table=None, drawn_area=N
     integrated = drain * resistance / (4 * output) * settled / gain ** 2
     found.append(Term("noise", "amplifier, sampled in phi1 and integrated in phi2",
                       math.sqrt((sampled + integrated) / 2) / input_share * 1e6, 150.0, "uV",
-                      f"thermal drain noise {source}; phi2 on the output node with C2 in series with the latch input", "rms"))
+                      f"thermal drain noise {source}; phi2 on the output node with C2 in series with the latch "
+                      "input", "rms"))
     found.append(Term("noise", "kT/C2 through 2A", math.sqrt(2 * thermal / c2) / decision * 1e6, 20.0, "uV",
                       "each half's C2 sample, differential", "rms"))
     found.append(Term("noise", "latch noise / 2A", estimates.latch_noise / decision * 1e6, 60.0, "uV",

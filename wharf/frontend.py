@@ -18,8 +18,8 @@ def predict(table, corner, c1=None, c2=None, schematic=False, wiring=None):
     """The front-end study bench's figures as the engine predicts them at one corner: 2A at the decision
     instant, the residual offset of the planted latch offset and the odd part of vocm - vcm with one C1
     made larger, in the bench's names and units. The swings are those reached at the decision instant,
-    and the residual offset follows the settled 2A, because the latch offset is referred through it. C1 and C2 default to the sizes' own, then the bench
-    conditions'."""
+    and the residual offset follows the settled 2A, because the latch offset is referred through it.
+    C1 and C2 default to the sizes' own, then the bench conditions'."""
     bench = conditions.load()
     own = capacitors(table)
     c1, c2 = c1 or own[0], c2 or own[1]

@@ -48,6 +48,10 @@ AMPLIFIER_ROWS = (
 )
 MARGIN = 0.05
 
+# Terms held with a wider margin, as multiples of MARGIN: the memory model reads the study bench up to
+# 6 % low on the extracted cell
+WIDER_MARGINS = {"memory error after an opposite 20 mV period": 3.0}
+
 # Corners where the gain mismatch is worked out; the least overdrive and the largest A are at -40 C and 1.1 V
 MISMATCH_CORNERS = ("ss_m40_1v1", "sf_m40_1v1", "tt_m40_1v1", "fs_m40_1v1", "ss_m40_1v1_rc_low")
 
@@ -206,7 +210,8 @@ def checks(figures, corner, c1, c2, margin=MARGIN, memory=None):
         if term.budget is None or term.row in UNHELD_ROWS:
             continue
         sense = "min" if term.kind in ("least", "figure") else "abs"
-        found.append(_check(corner, f"{term.row}: {term.name}", term.value, term.budget, sense, margin))
+        found.append(_check(corner, f"{term.row}: {term.name}", term.value, term.budget, sense,
+                            margin * WIDER_MARGINS.get(term.name, 1.0)))
     for row, limit in TOTALS.items():
         members = [term.value for term in terms if term.row == row]
         total = math.hypot(*members) if row == "noise" else sum(members)
@@ -433,6 +438,7 @@ SEARCH_GDS = Path("build/gds")
 EXTRACTION_LOGS = Path("build/size/extraction")
 MAX_ROUNDS = 4
 CIN_MOVE = 0.02
+PENALTY_TOLERANCE = 1e-6
 REFERENCE_CORNER = "tt"
 
 
@@ -536,8 +542,8 @@ def size(out, topologies=None, seed=SEED, evaluations=EVALUATIONS, jobs=1, round
          screening=SCREENING, progress=print):
     """Screen every topology, search the best one that the layout draws, then draw, extract and search
     again from the best sizes with the new wiring and half the evaluations, until the input capacitance at
-    tt moves by less than CIN_MOVE. Writes the sizes file and the bench conditions' C1 and C2, and returns
-    the final result and the record."""
+    tt moves by less than CIN_MOVE and the drawn cell costs no more than the search found. Writes the sizes
+    file and the bench conditions' C1 and C2, and returns the final result and the record."""
     from wharf.cells import amplifier_pair
 
     chosen = corners.read()
@@ -580,13 +586,20 @@ def size(out, topologies=None, seed=SEED, evaluations=EVALUATIONS, jobs=1, round
         move = after.values["cin_ff"] / used.values["cin_ff"] - 1
         progress(f"round {number}: Cin at {reference.name} {used.values['cin_ff']:.1f} fF with the wiring searched "
                  f"on, {after.values['cin_ff']:.1f} fF drawn ({move:+.1%})", flush=True)
-        if abs(move) < CIN_MOVE:
+
+        # Hold the drawn cell to every term as well, because its wiring can move more than Cin
+        redrawn = assess(best.candidate, chosen, drawn, full=True)
+        worse = redrawn.penalty > best.assessment.penalty + PENALTY_TOLERANCE
+        if worse:
+            progress(f"round {number}: the drawn cell costs {redrawn.objective:.4f} against "
+                     f"{best.assessment.objective:.4f} searched", flush=True)
+        if abs(move) < CIN_MOVE and not worse:
             record = _record(best, seed, screening, evaluations, number, cins + [after.values["cin_ff"]], before)
             Path(out).write_text(render(best.candidate.sizes, best.candidate.c1, best.candidate.c2, record))
             break
         if number == rounds:
-            raise SearchError(f"Cin still moved {move:+.1%} after {rounds} rounds of drawing and extraction; "
-                              f"{out} holds the last round's sizes")
+            raise SearchError(f"Cin moved {move:+.1%}, or the drawn cell cost more than the search found, after "
+                              f"{rounds} rounds of drawing and extraction; {out} holds the last round's sizes")
         best = search(best.topology, seed, evaluations // 2, chosen, drawn, best.candidate, jobs, progress=progress)
         _summary(best, progress)
     write_conditions(best.candidate.c1, best.candidate.c2)
