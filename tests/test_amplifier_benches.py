@@ -2,12 +2,14 @@
 
 import simulate
 from simulate import ROOT
-from wharf import sizes
+from wharf import conditions, sizes
 
 CONFIG = "signoff/offset_comparator.toml"
 SIZES = ROOT / "targets/comparator_1v2.sizes.toml"
 CORNER = "tt"
-C1_FF, C2_FF = 1000.0, 500.0
+BENCH = conditions.load()
+C1_FF, C2_FF = BENCH.c1 * 1e15, BENCH.c2 * 1e15
+LARGE_C1_FF = 2000.0
 
 
 def simulate_at(benches, folder, setting, needed):
@@ -54,18 +56,17 @@ def test_input_bench_gain_matches_amplifier(tmp_path):
 
 
 def test_phi1_node_and_time_constant(tmp_path):
-    # Run the bench at c1 of 1 pF and 2 pF
+    # Run the bench at the conditions' c1 and at 2 pF
     needed = {"amplifier_phi1": ["node_ff", "tau_ns"]}
     small = simulate.simulate(CONFIG, ["amplifier_phi1"], CORNER, tmp_path / "c1_1p", needed)["amplifier_phi1"]
     large = simulate_at(["amplifier_phi1"], tmp_path / "c1_2p", "c1=2p", needed)["amplifier_phi1"]
 
-    # The node conductance does not depend on c1, so tau grows with the node capacitance alone.
-    # With about 0.3 pF of devices that is 2.8 pF over 1.8 pF, a ratio near 1.55.
+    # The node conductance does not depend on c1, so tau grows with the node capacitance alone
     devices = small["node_ff"] - C1_FF - C2_FF
-    expected = (small["node_ff"] + C1_FF) / small["node_ff"]
+    expected = (small["node_ff"] + LARGE_C1_FF - C1_FF) / small["node_ff"]
     ratio = large["tau_ns"] / small["tau_ns"]
-    print(f"  c1 1 pF: node {small['node_ff']:.1f} fF (devices {devices:.1f} fF), tau {small['tau_ns']:.4g} ns")
-    print(f"  c1 2 pF: node {large['node_ff']:.1f} fF, tau {large['tau_ns']:.4g} ns")
+    print(f"  c1 {C1_FF:g} fF: node {small['node_ff']:.1f} fF (devices {devices:.1f} fF), tau {small['tau_ns']:.4g} ns")
+    print(f"  c1 {LARGE_C1_FF:g} fF: node {large['node_ff']:.1f} fF, tau {large['tau_ns']:.4g} ns")
     print(f"  tau ratio {ratio:.4f}, expected {expected:.4f} from the node capacitance")
 
 

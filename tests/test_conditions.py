@@ -37,7 +37,7 @@ def _with_value(tmp_path, name, setting):
 def test_committed_conditions():
     bench = conditions.load(COMMITTED)
     print("committed conditions", bench)
-    assert bench == conditions.Conditions(shift_step=0.018, input_frequency=1e4, latch_load=20e-15, c1=1e-12, c2=0.5e-12)
+    assert bench == conditions.Conditions(shift_step=0.018, input_frequency=1e4, latch_load=20e-15, c1=0.739e-12, c2=0.426e-12)
 
 
 def test_default_path_from_another_folder(tmp_path, monkeypatch):
