@@ -8,7 +8,7 @@ import numpy
 import pytest
 
 from simulate import ROOT
-from wharf import corners, inverter, sizes, wiring
+from wharf import corners, inverter, sizes, sizing, wiring
 from wharf.devices import DeviceError
 
 LIMITS = ROOT / "signoff/offset_comparator.limits.toml"
@@ -18,10 +18,12 @@ CASES = ROOT / "tests/cases"
 
 
 def test_gain_and_input_capacitance_by_hand():
-    table = sizes.load(SIZES)
+    # Take the cell before the resize, whose loads sit on the output, with today's wiring carried over
+    table = sizes.load(CASES / "before_resize.sizes.toml")
+    carried = sizing.carried_wiring(table, wiring.load("amplifier_pair"))
     corner = corners.named("tt", LIMITS)
     solved = inverter.evaluate(table, corner, folder=TABLES, with_mismatch=False, schematic=True).values
-    drawn = inverter.evaluate(table, corner, folder=TABLES, with_mismatch=False).values
+    drawn = inverter.evaluate(table, corner, folder=TABLES, with_mismatch=False, wiring=carried).values
     _, devices = inverter.operating_point(table, corner, TABLES)
     n, p, ln, lp, h = (devices[name] for name in ("xa_n", "xa_p", "xa_ln", "xa_lp", "xa_h"))
 
@@ -45,7 +47,7 @@ def test_gain_and_input_capacitance_by_hand():
     print(f"  input capacitance by hand {capacitance:.1f} fF, solver {solved['cin_ff']:.1f} fF")
 
     # Add the wiring of in_a: to ground, Miller-multiplied to out_a, and to hdr_a that moves with it
-    table = wiring.load("amplifier_pair")
+    table = carried
     added = (table.ground["in_a"] + table.between("in_a", "out_a") * (1 - out)
              + table.between("in_a", "hdr_a") * (1 - header) + table.between("in_a", "bias")) * 1e15
     print(f"  wiring adds {added:.1f} fF by hand, {drawn['cin_ff'] - solved['cin_ff']:.1f} fF in the solver")

@@ -13,7 +13,7 @@ from wharf.layout import LayoutError, tech
 
 ROOT = Path(__file__).resolve().parent.parent
 SIZES_FILES = {
-    "committed": ROOT / "targets" / "comparator_1v2.sizes.toml",
+    "before the resize": ROOT / "tests" / "cases" / "before_resize.sizes.toml",
     "small": ROOT / "tests" / "cases" / "small.sizes.toml",
 }
 SLOTS = {
@@ -94,7 +94,8 @@ def test_drawn_devices_match_sizes(case, layers, tmp_path):
 
 
 def test_ports_and_bias_nodes_labelled_in_top_cell(layers, tmp_path):
-    path, _ = _write(sizes_module.load(SIZES_FILES["committed"]), tmp_path, layers)
+    committed = sizes_module.load(ROOT / "targets" / "comparator_1v2.sizes.toml")
+    path, _ = _write(committed, tmp_path, layers)
     layout = db.Layout()
     layout.read(str(path))
     assert [cell.name for cell in layout.top_cells()] == [amplifier_pair.NAME]
@@ -106,8 +107,12 @@ def test_ports_and_bias_nodes_labelled_in_top_cell(layers, tmp_path):
     print(f"labels: {sorted(texts)}")
     assert set(amplifier_pair.PORTS) <= texts
     others = texts - set(amplifier_pair.PORTS)
-    assert others == {"bias", "r1"}
-    assert all(any(fnmatch.fnmatch(text, pattern) for pattern in amplifier_pair.SHARED_NETS) for text in others)
+
+    # Name the bias resistor's inner nodes, shared on the axis, and each load resistor's joints in both halves
+    shared = {"bias"} | {f"r{number}" for number in range(1, committed["bias.resistor"].segments)}
+    joints = {f"rl{number}_{half}" for number in range(1, committed["load.resistor"].segments) for half in "ab"}
+    assert others == shared | joints
+    assert all(any(fnmatch.fnmatch(text, pattern) for pattern in amplifier_pair.SHARED_NETS) for text in shared)
 
 
 def test_missing_technology_file(tmp_path):
@@ -169,7 +174,7 @@ def test_half_nets_meeting_at_the_axis_fail(layers, monkeypatch):
     monkeypatch.setattr(amplifier_pair.placer, "single", bare)
     monkeypatch.setattr(amplifier_pair, "CENTRE_GAP", 0)
     with pytest.raises(LayoutError) as caught:
-        amplifier_pair.layout(sizes_module.load(SIZES_FILES["committed"]), layers)
+        amplifier_pair.layout(sizes_module.load(SIZES_FILES["before the resize"]), layers)
     print(f"error: {caught.value}")
     assert "reaches its mirror image at the axis" in str(caught.value)
 
@@ -187,7 +192,7 @@ def test_undrawn_topology_fails(layers, case, words):
 
 
 def test_output_track_among_gate_inputs_is_refused():
-    rows = amplifier_pair.floorplan(sizes_module.load(SIZES_FILES["committed"]))
+    rows = amplifier_pair.floorplan(sizes_module.load(SIZES_FILES["before the resize"]))
     for row in rows:
         amplifier_pair.inputs_only(row)
         print(f"row {row.name}: gate zone holds {', '.join(track.net for track in row.gate_zone.tracks)}")

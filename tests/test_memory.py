@@ -8,7 +8,7 @@ import pytest
 
 import simulate
 from simulate import ROOT
-from wharf import corners, memory, sizes
+from wharf import corners, frontend, memory, sizes
 
 CONFIG = "study/frontend/frontend.toml"
 BENCH = "frontend"
@@ -202,7 +202,7 @@ def test_against_bench(table, cold, tmp_path):
     print(f"\nrunning the front-end bench at {COLD} on the schematic", flush=True)
     measured = simulate.simulate(CONFIG, [BENCH], COLD, tmp_path / "sim",
                                  needed={BENCH: ["memory_mv", "gain"]})[BENCH]
-    predicted = memory.memory_error(table, cold, 1e-12, 0.5e-12, schematic=True, folder=TABLES)
+    predicted = memory.memory_error(table, cold, *frontend.capacitors(table), schematic=True, folder=TABLES)
 
     # Compare magnitudes, because the two cases are nearly opposite at the cold corners
     ratio = abs(predicted.worst * 1e3) / abs(measured["memory_mv"])

@@ -93,7 +93,10 @@ def test_every_mos_has_its_junctions(tmp_path):
     text = netlist.write_cells(SIZES, tmp_path)[0].read_text()
     lines = [line for line in text.splitlines() if line.startswith("x") and "fet" in line]
     print(f"{len(lines)} MOS lines")
-    assert len(lines) == 20
+
+    # Each half: amplifier NMOS and PMOS, four stacked load NMOS, the load PMOS, the header and four dummies;
+    # then the bias PMOS and its dummy
+    assert len(lines) == 2 * (2 + 4 + 1 + 1 + 4) + 2
     for line in lines:
         assert all(f" {word}=" in line for word in ("as", "ad", "ps", "pd")), line
 
@@ -111,7 +114,7 @@ def test_halves_mirror_their_own_devices():
     found = amplifier_pair.junctions(sizes.load(SIZES))
     names = [name for name in found if name.startswith("xa_")]
     print("half a:", names)
-    assert len(names) == 9
+    assert len(names) == 12
     for name in names:
         assert found[name] == found[name.replace("xa_", "xb_")]
 

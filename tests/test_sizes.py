@@ -26,8 +26,9 @@ def test_committed_sizes_load():
     print("amplifier nmos", table["amplifier.nmos"])
     assert table["amplifier.nmos"].l >= sizes.MIN_LENGTH
     assert table["bias.resistor"].segments >= 1
-    assert (table["topology.header"], table["topology.load_resistor"]) == ("each_half", "none")
-    assert table["load.nmos"].stack == table["load.pmos"].stack == 1
+    assert (table["topology.header"], table["topology.load_resistor"]) == ("each_half", "series")
+    assert (table["load.nmos"].stack, table["load.pmos"].stack) == (4, 1)
+    assert table.capacitors["c1"] > 0 and table.search["topology"] == "each_half_series_vdd"
 
 
 def test_topology_sizes_load():
