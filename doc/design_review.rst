@@ -68,18 +68,18 @@ The reviews worked their failing cases with runs of their own, on test circuits 
      - high
      - C1 of about 1 pF, the budget written as 2 A C1 / (C1 + Cin) of at least 14, and Cin predicted by the sizing tool with its Miller part.
      - spec gain at every corner, and the solver's input-capacitance comparison with ngspice in ``tests/test_solver_comparison.py``, where the predicted Cin of the committed cell (547 fF to 719 fF) lies within 1 % of ``benches/amplifier_input.sp`` at five corners in the comparison run on commit 00198b7 (``doc/sizing_engine.rst``)
-     - open, capacitor arrays and the search of the sizing engine not built
+     - open, capacitor arrays not built; the search holds 2 A C1 / (C1 + Cin) at 14 or more with 5 % margin at every corner (16.39 at sf_125_1v1 for the resized cell, ``doc/sizing_engine.rst``, section "Budgets at the worst corner")
    * - R10
-     - The gain spreads by 2.4 over the corners (9.91 to 23.75 in the sign-off run on commit a752ee1, ``doc/runs/a752ee1.values.csv``), so C1 cannot satisfy both the gain at ff, 125 C, 1.3 V and the memory error at sf, -40 C, 1.1 V with margin. The C1 and memory-error figures behind that are from the review's two-phase study, whose runs are not recorded in the project.
+     - The gain spreads by 2.4 over the corners (9.91 to 23.75 in the sign-off run on commit a752ee1, ``doc/runs/a752ee1.values.csv``), so C1 cannot satisfy both the gain at ff, 125 C, 1.3 V and the memory error at sf, -40 C, 1.1 V with margin. The C1 and memory-error figures behind that are from the review's two-phase study, whose runs are not recorded in the project. The project's own study bench on that cell later gave 2A of 11.93 at ff_125_1v3_rc_high and a memory error of 0.52 mV at ss_m40_1v1_rc_high on the extracted netlist (``study/frontend/frontend.md``, commit 4c15d8b).
      - high
-     - The sizing tool flattens A over the corners and chooses L, the load, the header, C1 and C2 together. The memory error is measured by the transient bench, not inferred from a time constant.
-     - the transient bench's memory case and spec gain at every corner
-     - open, sizing engine and transient bench not built
+     - The sizing tool flattens A over the corners and chooses L, the load, the header, C1 and C2 together. The memory error is measured by a bench, not inferred from a time constant.
+     - ``wharf size`` chose a header for each half with a series load resistor and stacked loads, C1 of 0.739 pF and C2 of 0.426 pF. A spans 15.62 to 22.92 (1.47) at the 25 corners in the sign-off run on commit a2e6700 (``doc/runs/a2e6700.values.csv``). On the extracted cell the study bench gives 2A of 15.96 to 19.98 and a memory error of at most 0.128 mV at tt, ss_m40_1v1, sf_m40_1v1, ff_125_1v3, fs_125_1v1, ss_m40_1v1_rc_high and ff_125_1v3_rc_high (``study/frontend/frontend.md``, commit a2e6700), and ``tests/test_phase_comparison.py`` holds the engine's 2A and memory error within 0.7 to 1.4 of it at five corners (``doc/sizing_engine.rst``, sections "The search" and "Compared with the study bench"). The transient bench's memory case and spec gain need the rest of the block.
+     - fixed in the amplifier and the study bench; spec gain and decision open until the transient bench exists
    * - R11
      - The halves' single-finger loads are unmatched. The gain difference is 8.06 % sigma at ss, -40 C, 1.1 V over 40 samples (``study/amplifier/sizing.rst``), so delta A vid / 2 at 20 mV is about 19 mV at one sigma against a 10 mV budget.
      - high
      - Loads sized for matching and placed next to the axis, and a lower cold-corner gain. The mismatch bench will print the gain and the signed vocm shift at vid = +20 mV and -20 mV, held at 3 sigma.
-     - spec gain and spec common_mode over mismatch; until then ``gain_difference_pct`` of the amplifier bench over 40 samples (``make characterise``), and the solver's gain-mismatch prediction in ``tests/test_solver_comparison.py``, 2.63 % against 3.00 % sigma at tt and 7.89 % against 8.05 % at ss_m40_1v1 over 200 samples each for the committed cell, and 5.31 % against 4.94 % over 40 samples for the shared header with load resistors, in ``.ci/run`` on commit 5e00ad8 (``doc/sizing_engine.rst``)
+     - The search holds the gain mismatch term at 3 sigma, through the C1 divider, within 9.5 mV at every corner, with the solver's gain-difference sigma. The resized loads are a stack of four 1.5/1 um NMOS and one 11/0.7 um PMOS, and ``wharf budget`` on commit a2e6700 gives 8.76 mV at sf_m40_1v1 (``doc/sizing_engine.rst``, section "Budgets at the worst corner"), against 28.7 mV for the cell before. ``tests/test_solver_comparison.py`` holds the predicted sigma to 200 mismatch samples at tt and ss_m40_1v1 on the extracted cell. spec gain and spec common_mode over mismatch wait for the mismatch bench.
      - open, listed under spec gain and common_mode
    * - R12
      - The two halves of the amplifier pair layout are not mirror images. Both PMOS end dummies sit on hdr_a, so at tt the extracted hdr_a carries 169.8 fF against 122.7 fF on hdr_b (``signoff sim signoff/offset_comparator.toml node_cap --corner tt`` on commit dbba596).
@@ -97,8 +97,8 @@ The reviews worked their failing cases with runs of their own, on test circuits 
      - The wiring between input and output adds 27 % to 40 % to the amplifier's input capacitance, because in_a and out_a run on neighbouring met2 tracks in each device row and every gate strap of in_a crosses out_a in met1, and the Miller effect multiplies that coupling by 1 + A. On the extracted cell of commit d373860 the input capacitance is 715 fF at tt, 1010 fF at ss_m40_1v1 and 692 fF at ff_125_1v3, against 550 fF, 721 fF and 547 fF on the schematic (``signoff sim signoff/offset_comparator.toml amplifier_input --corner tt,ss_m40_1v1,ff_125_1v3``, with and without ``--schematic``). In the review's two-phase study with C1 = 1 pF, C2 = 0.5 pF and ideal switches, 2A on the extracted cell fell to 11.94 at ff, 125 C, 1.3 V, below the gain row. That study's runs are not recorded in the project.
      - high
      - Layout: the gate straps reach an input track on one side of each row and the drains an output track on the other, with a supply track between any input and output tracks that must run side by side, done in the router for any sizes. Engine: the solver predicts the drawn cell, with each node's wiring capacitance and coupling taken from the cell's last extraction, and the search and the two-phase study use the extracted cell.
-     - Layout: the extracted in-to-out coupling of each half in ``tests/test_node_coupling.py``, held at 5.2 fF or less at tt, and the crossing finding of the layout check, which reports an input strap across an output track (``tests/test_layout_check.py``). After the reroute of commit e19b343 the wiring between in_a and out_a is 4.95 fF against 11.62 fF before, and the extracted input capacitance is 1.14, 1.18 and 1.13 times the schematic's at tt, ss_m40_1v1 and ff_125_1v3 against 1.30, 1.40 and 1.27 (``doc/amplifier_pair.rst``, section "Input and output wiring"). Engine: the solver adds the wiring table ``cells/amplifier_pair.wiring.toml``, which ``wharf.wiring`` generates from the last extraction and ``tests/test_wiring.py`` holds to a fresh one, and reads each drawn finger as the extraction lists it. ``tests/test_solver_comparison.py`` holds its input capacitance, gain and node_ff to 0.85 to 1.18 of the extracted netlist at five corners (``doc/sizing_engine.rst``, section "Compared with ngspice"), and ``tests/test_inverter.py`` checks the wiring's share of the input capacitance by hand. The search's rounds of drawing, extraction and a new table, and its two-phase study on the extracted cell, come with the search.
-     - layout and solver closed; the search's rounds of extraction open, in the issue "The sizing engine, part 2: phase equations, budgets and the search that resizes the amplifier pair and chooses C1 and C2"
+     - Layout: the extracted in-to-out coupling of each half in ``tests/test_node_coupling.py``, held at 5.2 fF or less at tt, and the crossing finding of the layout check, which reports an input strap across an output track (``tests/test_layout_check.py``). After the reroute of commit e19b343 the wiring between in_a and out_a is 4.95 fF against 11.62 fF before, and the extracted input capacitance is 1.14, 1.18 and 1.13 times the schematic's at tt, ss_m40_1v1 and ff_125_1v3 against 1.30, 1.40 and 1.27 (``doc/amplifier_pair.rst``, section "Input and output wiring"). Engine: the solver adds the wiring table ``cells/amplifier_pair.wiring.toml``, which ``wharf.wiring`` generates from the last extraction and ``tests/test_wiring.py`` holds to a fresh one, and reads each drawn finger as the extraction lists it. ``tests/test_solver_comparison.py`` holds its input capacitance, gain and node_ff to 0.85 to 1.18 of the extracted netlist at five corners (``doc/sizing_engine.rst``, section "Compared with ngspice"), and ``tests/test_inverter.py`` checks the wiring's share of the input capacitance by hand. ``wharf size`` draws the chosen sizes, extracts them with ``signoff extract``, writes the wiring table again and searches again until Cin at tt moves by less than 2 % and the drawn cell meets every term that the search held. The run on commit 0b5ac6e closed in one round (745.1 fF searched, 735.5 fF drawn), and the sizes file records its rounds. ``tests/test_phase_comparison.py`` runs the two-phase study bench on the extracted cell.
+     - closed
    * - R15
      - The tables' body-bias axis ends at 0.6 V, inside the operating range. With the sizes of the third study in "Offset-cancelled comparator on SKY130 at 1.2 V", section "The first block and what it showed", the solve at plus and minus 18 mV at ff_125_1v3 drives the amplifier PMOS body bias to 0.604 V, the whole corner is dropped, and ``wharf amplifier --corner all`` stops at corner 13 of 25. These figures are from the review's runs, which are not recorded in the project.
      - medium

@@ -1,7 +1,7 @@
 Sizing engine
 =============
 
-The sizing engine predicts the figures of the amplifier pair without a circuit simulation. ``wharf.devices`` holds tables of every device that the comparator uses, swept by ngspice with the kit's models, and reads a device from them as it is drawn. ``wharf.inverter`` solves the pair at its trip point from those tables and adds the wiring of the cell's last extraction, so that its figures are those of the drawn cell that sign-off simulates. The search over sizes (part 2) will call the solver for thousands of candidates at every corner.
+The sizing engine predicts the figures of the amplifier pair without a circuit simulation. ``wharf.devices`` holds tables of every device that the comparator uses, swept by ngspice with the kit's models, and reads a device from them as it is drawn. ``wharf.inverter`` solves the pair at its trip point from those tables and adds the wiring of the cell's last extraction, so that its figures are those of the drawn cell that sign-off simulates. ``wharf.phases``, ``wharf.budget`` and ``wharf.memory`` turn the pair's figures into the block's, and ``wharf.sizing`` searches the sizes under every row, calling the solver for thousands of candidates at every corner.
 
 Stock gm/ID tools look a device up at a fixed VDS under a current-source bias. A self-biased inverter sits at its own trip point instead, under a header that is in triode at the cold corners and saturated at the hot ones, so the solver finds the operating point of every device of both halves and the bias branch together.
 
@@ -193,6 +193,155 @@ Stacked loads at the cold corners
 
 A check in the review, whose runs the project does not record, found the shift of stacked short-L loads at ss_m40_1v1 about 3 mV off ngspice. ``tests/test_third_study.py`` solves the third study's sizes at all 25 corners, and compares the shift and gain of the third study and of a copy with every PMOS finger of its load and bias on a table width with ngspice at the ten cold corners with nominal passives. In ``.ci/run`` on commit 5e00ad8 the third study's shift lies within 1.12 mV of ngspice (ss_m40_1v1 within 0.02 mV), and the copy's within 0.34 mV. The stacked NMOS themselves are read within 0.8 %. The 3.4 um load PMOS, read 9 % low because its width bin holds one table width, is the one device of the third study left off its bin's table points, so it is the likely cause of the rest, although that was not run on its own. ``study/amplifier/stacked_shift.md`` gives every corner and the device readings.
 
+The block's figures
+-------------------
+
+``wharf.phases`` derives the charge equations of the paper's two phases (Alvarez et al., Section II, equations 1 to 12) with sympy. Each half has its own gain, C1, C2 and input capacitance, which holds the Miller part as the solver's ``cin_ff`` does, and each output carries the latch input in phi2. Half a samples inm in phi1 and inp in phi2, so its output (vom) falls as vid rises, and half b drives vop the other way, as in the study bench. The solved expressions give 2A at the decision instant, vocm - vcm as a function of vid, and the input-referred offset of a source in series with the vop input of the latch. ``tests/test_phases.py`` shows that the trip points and vcm drop out of vop - vom, that equal halves give 2A = 2 A C1 / (C1 + Cin) C2 / (C2 + Cl), and that a gain difference gives the paper's equations 11 and 12.
+
+The expressions assume settled phases. At the cold corners the output does not settle in phi2, because its node (the drains, the wiring and C2 in series with the latch input) charges through the amplifier's output resistance A / gm. ``wharf.budget`` therefore multiplies every phi2 swing by 1 - exp(-42 ns / tau), with tau from that resistance and the output node's own capacitance, which the solver now keeps as ``out_ff``. At ss_m40_1v1 this is 0.83 for the cell before the resize.
+
+``wharf.memory`` predicts the memory error as the study bench measures it. It takes the previous period's phi2 state of both halves from a DC solve, shares the charge of every node when the reset closes and the plates move, steps both shorted halves through the reset phase with the tables' large-signal currents (the header and load nodes solved at each step), lets the output store part of the residue on C2 in the early-reset gap, and carries the rest through phi2 to the decision. The tables give every finger its own source and drain, so a multi-finger device reads up to twice the junction capacitance of the netlist. ``wharf.memory`` evaluates each junction with the kit's diode parameters both ways and adds the difference, which reproduces ngspice's junction capacitances within 0.3 %. The solver itself does not yet carry that correction.
+
+``wharf.budget`` gives every term of the specification's rows at one corner, with the budgets of "Offset-cancelled comparator on SKY130 at 1.2 V", section "Budgets". The parts that are not built yet (the switches, the latch, the clock buffers) are estimates, named as such in each term's note. ``wharf budget`` prints every term of each row at the corner where the row lies nearest its limit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - terms
+     - source
+   * - offset
+     - latch offset / 2A, reset-switch injection and feedthrough mismatch, switch leakage, capacitor mismatch times the pedestal
+     - estimates of the latch and switch sizes, the kit's threshold mismatch, the phase equations
+   * - gain
+     - 2A at the decision instant, 2 A C1 / (C1 + Cin), the C2 divider loss
+     - the solver and the phase equations
+   * - common_mode
+     - the swing asymmetry, the gain mismatch at 3 sigma at vid = 20 mV, the reset pedestal left after the early reset gap, switch leakage
+     - the solver's shift and gain-difference sigma, the phase equations, estimates
+   * - noise
+     - kT / (2 C1) raised by the input divider, the amplifier's thermal noise sampled in phi1 and integrated in phi2, kT / C2 through 2A, the latch noise / 2A
+     - the device tables' noise at the trip point, a source in each half referred through 2A
+   * - decision
+     - the memory error after an opposite 20 mV period, the latch input at 2 mV
+     - ``wharf.memory``, an estimate of the latch
+   * - current
+     - the amplifiers and the bias branch, the latch, switches, boosters and clock buffers
+     - the solver, an estimate of 25 uA
+   * - area
+     - the capacitor arrays
+     - C1 and C2 at the kit's 2 fF/um2 of cap_mim_m3_1 in 50 fF units with a dummy ring
+
+The search
+----------
+
+``wharf size`` searches the amplifier pair under every topology of part 1 (a header for each half or one shared, a load resistor or none, the loads on vdd or on the header). Its variables are the length, finger width and finger count of the amplifier NMOS and PMOS and of the header, the length, finger width and stack count of each load, the lengths of the bias and load resistors, C1 and C2. MOS lengths and finger widths lie on the device tables' own grid, where no blend is needed, the amplifier at L of 1 um or less with fingers of 4 um or more, and stacks of up to eight devices. The bias PMOS stays at 2/1 um, because the header's width and the bias resistor set the current between them.
+
+A candidate is solved at all 25 corners of the specification as the drawn cell, with the wiring table of the last extraction cut down to the candidate's nodes. Every corner must meet the amplifier pair's four rows and every budget term that has a budget of its own, each with 5 % margin inside its limit (15 % for the memory error, which the model reads up to 6 % low), and the noise and current rows' totals. The gain mismatch is solved at five corners at -40 C and 1.1 V (tt, ss, sf and fs, and ss with low passives), where the overdrive is least and A largest, and the largest sigma found so far is used at the other corners. The chosen sizes are assessed once more with the gain mismatch and the memory error solved at every corner. The memory error is worked out at ss_m40_1v1, sf_m40_1v1 and ss_m40_1v1_rc_high, where phi1 settles slowest, and at every corner for the chosen sizes. The cost of a candidate is the ratio of its largest to its least A over the corners, plus 100 times the sum over every corner and term of the shortfall and its square, so a small shortfall costs more than any ratio. A candidate that does not solve at a corner costs 10^6.
+
+Each search gives 60 % of its count of evaluations to differential evolution (scipy, populations of four times the variables, from a fixed seed) and the rest to a pattern search on the grid from its best point. The known sizes of today's cell and of the plan's studies join the first population of their topology. ``wharf size`` first screens every topology with 304 evaluations, then searches the best one that the layout draws with 1520. It then draws the sizes, extracts them with ``signoff extract``, writes the wiring table again and solves Cin at tt with it. Where Cin moved by 2 % or more against the wiring that the search used, or the drawn cell misses a term that the search met, it searches again from the best sizes with the new table and half the evaluations, and draws again. The sizes file records the command, topology, seed, count of evaluations, rounds, Cin at tt of each round and the gain ratio before and after. ``wharf size`` also writes C1 and C2 into ``benches/conditions.spice``, which the decks include.
+
+The search that wrote the committed sizes was ``wharf size --jobs 2`` on commit 0b5ac6e, pinned to two cores with ``taskset -c 0,1`` while other runs used the machine's other cores. It took 1895 s in all: 1117 s to screen the eight topologies (97 s to 197 s each), 778 s for the 1490 evaluations of the chosen topology's search, and one round of drawing and extraction, in which Cin at tt moved from 745.1 fF with the wiring of the cell before to 735.5 fF with the drawn cell's own (-1.3 %) and the drawn cell met every term that the search held. ``doc/amplifier_pair.rst``, section "Choosing the topology", gives the screening of every topology. The same command on the same commit writes the same file, because the seed, the counts and the order of the work are fixed.
+
+Gain spread
+-----------
+
+The solver's A of the drawn cell over the 25 corners spans a ratio of 2.432 for the cell before the resize and 1.441 for the resized one, as the sizes file records. In the sign-off run of ``doc/amplifier_pair.rst`` the extracted cell measures 15.62 to 22.92 (1.47) on commit a2e6700, where the cell before measured 9.91 to 23.75 (2.40) on commit a752ee1.
+
+Budgets at the worst corner
+---------------------------
+
+``wharf budget`` on commit a2e6700 gives each row of the resized cell at the corner where it lies nearest its limit. The terms of parts that are not built yet are estimates, and each is named so in the command's output. Every row is met.
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - limit
+     - corner
+     - total
+     - largest terms
+   * - offset (3 sigma)
+     - 6 mV
+     - sf_125_1v1
+     - 0.91 mV
+     - latch offset / 2A 0.30 mV sigma (estimate), reset injection mismatch 0.022 mV sigma
+   * - gain
+     - at least 12
+     - sf_125_1v1
+     - 15.64
+     - 2 A C1 / (C1 + Cin) 16.39 against 14, C2 divider loss 4.48 % against 5 %
+   * - common_mode
+     - 50 mV
+     - sf_m40_1v1
+     - 32.9 mV
+     - swing asymmetry 19.3 mV against 25, gain mismatch at 3 sigma 8.76 mV against 10, reset pedestal 4.81 mV against 8 (estimate)
+   * - noise
+     - 300 uV
+     - fs_125_1v3
+     - 251.5 uV
+     - amplifier 202 uV against 150, kT / (2 C1) through the divider 147 uV, latch 28 uV (estimate)
+   * - decision
+     - no error
+     - ss_m40_1v1_rc_high
+     - met
+     - memory error 0.123 mV against 0.2
+   * - current
+     - 200 uA
+     - ff_125_1v3_rc_low
+     - 142.5 uA
+     - amplifiers and bias 117.5 uA against 125, the rest 25 uA (estimate)
+   * - area (stretch)
+     - 20000 um2
+     - tt
+     - 2763 um2
+     - capacitor arrays only
+
+The amplifier's noise term exceeds its own budget of 150 uV at the hot corners, because C1 fell to 0.739 pF and the divider raises every input-referred term, but the row's total keeps 16 % margin. The search holds the noise row by its total, not term by term. The same command on the cell before the resize (commit b1e2730) left the gain row unmet at 11.88 (ff_125_1v3_rc_high), the gain mismatch term at 28.7 mV against 10 mV (sf_m40_1v1) and the memory error at 0.485 mV against 0.2 mV (ss_m40_1v1_rc_high).
+
+Compared with the study bench
+-----------------------------
+
+``tests/test_phase_comparison.py`` runs the study bench (``study/frontend/frontend.md``) on the extracted cell at five corners and compares each figure with the engine's prediction of the drawn cell. It fails when a ratio lies outside 0.7 to 1.4. The offset is that of a planted 10 mV latch offset, compared with the source over the predicted 2A, and the common-mode shift is the part of vocm - vcm odd in vid that a C1 made 20 % larger adds, compared with the phase equations' term. A memory error under 0.02 mV on the bench is held to stay under 0.02 mV in the prediction, never compared as a ratio. The table comes from that test on commit a47bf95.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - 2A, predicted / bench
+     - offset (mV)
+     - common-mode shift (mV)
+     - memory error (mV)
+   * - tt
+     - 18.13 / 18.17 (0.998)
+     - -0.552 / -0.551 (1.002)
+     - -4.11 / -4.08 (1.009)
+     - both under 0.02
+   * - ss_m40_1v1
+     - 18.99 / 19.98 (0.951)
+     - -0.527 / -0.501 (1.052)
+     - -4.41 / -3.64 (1.210)
+     - 0.081 / 0.084 (0.967)
+   * - sf_m40_1v1
+     - 18.35 / 19.18 (0.957)
+     - -0.545 / -0.521 (1.045)
+     - -4.22 / -3.56 (1.184)
+     - 0.094 / 0.096 (0.976)
+   * - ff_125_1v3
+     - 17.93 / 18.06 (0.993)
+     - -0.558 / -0.554 (1.007)
+     - -4.57 / -4.40 (1.040)
+     - both under 0.02
+   * - fs_125_1v1
+     - 15.77 / 15.96 (0.989)
+     - -0.634 / -0.627 (1.012)
+     - -4.23 / -3.96 (1.067)
+     - both under 0.02
+
+At the cold corners the phase equations overstate the common-mode term by about 20 %. On the cell before the resize, whose phi1 time constant was longer, the same comparison at ss_m40_1v1 gave 1.96 (the engine of commit e1b9370 against the extracted figures in ``study/frontend/frontend.md``), outside the band. The odd part of the bench's shift grows less with the C1 difference than the settled charge equations say, and the cause has not been found. The prediction is still within the band, and it errs on the side of the budget.
+
+The planted fault ``offset_formula`` (``tests/faults/offset_formula.patch``) refers the latch offset through the gain of one half, A, in place of 2A. ``signoff run`` applies it to a copy of the project and runs the offset cases of the comparison, which must fail with "offset prediction outside 0.7 to 1.4". The noise comparison waits for the noise bench.
+
 The stock method
 ----------------
 
@@ -248,7 +397,7 @@ Known limits
 
 * A kit bin that holds fewer than two table points is blended across its edges, so a finger in it reads a mixture of two bins' models. The pfet_01v8_lvt width bins of 0.42 um to 0.55 um, 0.55 um to 1 um, 3 um to 5 um and 5 um to 7 um hold one table width each, so the amplifier PMOS of today's cell (4.2 um fingers, between the 4 um and 6 um tables) and the 0.75 um finger of the listed miss are read so. Table widths on both sides of every bin edge would end this, at the cost of a longer table build.
 * The threshold slopes move the currents and conductances but not the capacitances, which change little with a few mV of threshold.
-* The table device has both source and drain as outer stripes, so a multi-finger device, whose inner stripes are shared, gets more junction capacitance than the netlist gives it. node_ff reads about 2 % high against the schematic, but how much of that the junctions cause has not been measured.
+* The table device has both source and drain as outer stripes, so a multi-finger device, whose inner stripes are shared, gets more junction capacitance than the netlist gives it. At ss_m40_1v1 the amplifier NMOS drain of the cell before the resize reads 31.6 fF against 19.1 fF in an ngspice operating point, in a scratch deck that the project does not keep. ``wharf.memory`` corrects its junctions from the kit's diode parameters, but the solver does not, so node_ff, tau_ns and out_ff read high (node_ff about 2 % against the schematic) and the phi2 settling of the gain term is pessimistic.
 * The solver does not include the schematic's dummy fingers.
 * The wiring table is that of the committed layout. Other sizes get today's wiring until the search writes their own.
 * The kit's thermal noise at L = 1 um and VGS = VDS = 0.8 V gives gamma of 2.03, above the bound of 2 that a case of ``tests/test_devices.py`` assumed. The case is kept as a listed miss. At an off-grid point the table agrees with a direct .noise run within 12 % (same file, 0.95 thermal and 0.88 flicker in ``.ci/run`` on commit e0a1414).

@@ -4,7 +4,7 @@ wharf-null is an offset-cancelled comparator front end for SKY130 at 1.2 V, with
 
 The specification is `signoff/offset_comparator.limits.toml`, a copy of the locked limits. The block is built one cell at a time, and every part that is not built yet stands in `signoff/pending` with its reason.
 
-Today `wharf` reads the sizes, writes the schematic netlist and draws the layout of the amplifier pair, builds device tables from the kit's models, and solves the amplifier pair at its trip point from those tables at any corner of the specification. The solver predicts the drawn cell, because it adds the wiring capacitance of the cell's last extraction to the devices (`doc/sizing_engine.rst`). The search over sizes under every row is the next step.
+Today `wharf` reads the sizes, writes the schematic netlist and draws the layout of the amplifier pair, builds device tables from the kit's models, and solves the amplifier pair at its trip point from those tables at any corner of the specification. The solver predicts the drawn cell, because it adds the wiring capacitance of the cell's last extraction to the devices. The paper's phase equations, the budget terms of every row and the memory error of the two phases turn those figures into the block's, and `wharf size` searches the amplifier pair's sizes, C1 and C2 under every row at its worst corner, then draws, extracts and searches again until the input capacitance settles (`doc/sizing_engine.rst`). A two-phase study bench with ideal switches stands in for the rest of the block until its cells are built.
 
 ## Setting up and running
 
@@ -40,7 +40,7 @@ Every sign-off run also prints a note for each row of `signoff/pending` that beg
 | Magic, netgen, KLayout | called by `signoff` |
 | SKY130 PDK (sky130A under `$PDK_ROOT`) | models, layer map and rule decks |
 
-The Python packages are numpy, scipy, jinja2 and klayout, with pytest for the tests, all installed from PyPI by `make venv`. sympy, which the phase equations will use, is added when they land. Every package named in the requirements is served by PyPI, so none stands in for another. No apt packages are needed beyond the tools above.
+The Python packages are numpy, scipy, sympy, jinja2 and klayout, with pytest for the tests, all installed from PyPI by `make venv`. Every package named in the requirements is served by PyPI, so none stands in for another. No apt packages are needed beyond the tools above.
 
 ### Wall times
 
@@ -52,6 +52,8 @@ The times below are the stage wall times of `.ci/run` on a clean clone of commit
 | `make tables` from nothing | device tables | 711 s |
 | `make test` with the tables built | tests | 1473 s |
 | `.ci/run`, whole | every stage | 2401 s |
+
+A full `wharf size --jobs 2` took 1895 s on commit 0b5ac6e, pinned to two cores with `taskset -c 0,1` (`doc/sizing_engine.rst`, section "The search"). No stage of `.ci/run` runs it.
 
 ### ngspice processes
 
@@ -72,6 +74,8 @@ The times below are the stage wall times of `.ci/run` on a clean clone of commit
 | `wharf layout SIZES FOLDER [--cell NAME] [--kit KIT]` | draws the GDS of every registered cell, or of the named ones |
 | `wharf tables [--jobs N]` | builds the device tables that are missing or stale into `build/devices/`, one ngspice run of one thread for each table, with a line for each |
 | `wharf amplifier --corner NAME [--c1 1p --c2 0.5p] [--sizes FILE] [--schematic]` | solves the amplifier pair at one corner of the specification, or at every one with `--corner all`, and prints its figures as `name = value` lines; it predicts the drawn cell, or the schematic with `--schematic` |
+| `wharf size [--topology NAME] [--seed N] [--screening N] [--evaluations N] [--jobs N] [--rounds N] [--no-draw] [--out FILE]` | screens every topology of the amplifier pair, searches the best one that the layout draws, then draws, extracts and searches again until the input capacitance at tt moves by less than 2 %; writes `targets/comparator_1v2.sizes.toml` with the record of the search, and C1 and C2 into `benches/conditions.spice` |
+| `wharf budget [--corner NAME] [--sizes FILE]` | prints every budget term of each row of the specification at the corner where the row lies nearest its limit, or at one corner, and ends non-zero when a row is unmet |
 | `wharf device MODEL --corner PROCESS --temp T --w W --l L --nf N --vgs V --vds V [--vbs V]` | looks one device up in the tables as drawn, W being the total width of its N fingers, and prints `id_ua`, `gm_us`, `gds_us` and `cgg_ff` |
 | `wharf check-layout GDS CELL [--kit KIT]` | checks one drawn cell for mirror symmetry about its axis, closed guard rings, a dummy on the supply at each end of every diffusion island and input wiring that crosses output wiring, prints one line per finding and what it checked, and fails on any finding |
 
@@ -79,7 +83,7 @@ The times below are the stage wall times of `.ci/run` on a clean clone of commit
 
 | cell | state | schematic | layout |
 |---|---|---|---|
-| amplifier_pair | built; drc, lvs and pex clean, no finding of the layout check, and its four budget rows met at all 25 corners in the sign-off run of `doc/amplifier_pair.rst` | `cells/amplifier_pair.spice` | `wharf.cells.amplifier_pair` |
+| amplifier_pair | sized by `wharf size`; drc, lvs and pex clean, no finding of the layout check, and its four budget rows met at all 25 corners in the sign-off run of `doc/amplifier_pair.rst` | `cells/amplifier_pair.spice` | `wharf.cells.amplifier_pair` |
 | offset_comparator | not built | | |
 
 Each cell has one module under `wharf/cells/`, which holds its device table, size slots, netlist template, floorplan and layout steps, and the rules of its layout check (its mirror axis, the shared nets drawn on the axis and the band about it where they are excepted, the known asymmetries with their reasons, the supply of each channel's dummies and the input and output nets that must not cross). `wharf/cells/register.txt` lists the cells, and the command line, the Makefile and the tests read it. To add a cell, you write its module, add its name to the register and give it a `[[cell]]` entry in the sign-off configuration. Shared device primitives, the placer, the routing and the layout check are in `wharf/layout/`.
@@ -111,12 +115,12 @@ The decision depends on the input in both phases, because C1 samples the opposit
 
 | path | contents |
 |---|---|
-| `wharf/` | the Python package: sizes reader, cell register and cell modules, netlist writer, device tables and their lookup (`wharf.devices`), amplifier solver (`wharf.inverter`), wiring tables (`wharf.wiring`), bench conditions (`wharf.conditions`), the stock gm/ID reference (`wharf.stock`), layout primitives, placer and routing |
+| `wharf/` | the Python package: sizes reader, cell register and cell modules, netlist writer, device tables and their lookup (`wharf.devices`), amplifier solver (`wharf.inverter`), phase equations (`wharf.phases`), budget terms (`wharf.budget`), memory error (`wharf.memory`), the study bench's predicted figures (`wharf.frontend`), the sizing search (`wharf.sizing`), wiring tables (`wharf.wiring`), bench conditions (`wharf.conditions`), the stock gm/ID reference (`wharf.stock`), layout primitives, placer and routing |
 | `targets/` | the chosen sizes |
 | `cells/` | generated schematic netlists and wiring tables |
-| `benches/` | ngspice decks; `amplifier.sp` is a sign-off bench (`.param diff=1` drives the halves in opposite directions, as phi2 does), and `amplifier_op.sp`, `amplifier_input.sp`, `amplifier_phi1.sp`, `node_cap.sp` and `node_coupling.sp` are characterisation benches for `signoff sim`; `conditions.spice` holds the bench conditions that the decks include and the solver reads (the swing step, the AC frequency, the latch load, C1 and C2) |
+| `benches/` | ngspice decks; `amplifier.sp` is a sign-off bench, which drives the halves in opposite directions as phi2 does (`--at diff=0` moves one half and holds the other), and `amplifier_op.sp`, `amplifier_input.sp`, `amplifier_phi1.sp`, `node_cap.sp` and `node_coupling.sp` are characterisation benches for `signoff sim`, which find from the operating point whether the cell has a header for each half (`hdr_a`, `hdr_b`) or one shared (`hdr`, printed as `cap_hdr_ff` and `gm_hdr`); `conditions.spice` holds the bench conditions that the decks include and the solver reads (the swing step, the AC frequency, the latch load, C1 and C2) |
 | `signoff/` | the sign-off configuration, the amplifier pair's entries, the locked limits and the pending list |
-| `study/` | the studies, their configurations for `signoff sim` and their records |
+| `study/` | the studies, their configurations for `signoff sim` and their records; `study/frontend/` holds the two-phase study bench that stands in for the block |
 | `doc/` | the design review table, the cell reports and the figures of the runs that they cite |
 | `tests/` | the tests, with the project's own inputs in `tests/cases/` and the planted faults in `tests/faults/` |
 

@@ -31,7 +31,7 @@ The largest difference of the third study is +1.12 mV at ss_m40_1v3, and with th
 
 ## Cause
 
-The stacked loads themselves are read right. A scratch deck made from the `run.sp` of the ss_m40_1v1 run held both inputs at ngspice's trip point, and its operating point was compared with the tables at the same node voltages (through `Solver.currents` of `wharf/inverter.py`). The NMOS of the stack agreed within 0.8 %, at drain-source voltages down to 3 mV, below the first step of the VDS grid, and at body bias up to 65 mV. The PMOS at 1.0 um and 3.4 um were read 5 % to 12 % low. Those figures are from the working tree over commit a0edd05, before the blend was held inside the kit's bins, and the scratch decks are not kept. The bench `benches/amplifier_op.sp` can't serve here, because it names the loads `xa_ln` and `xa_lp`, and a stacked netlist names them `xa_ln1` to `xa_ln10` and `xa_lp1` to `xa_lp3`.
+The stacked loads themselves are read right. A scratch deck made from the `run.sp` of the ss_m40_1v1 run held both inputs at ngspice's trip point, and its operating point was compared with the tables at the same node voltages (through `Solver.currents` of `wharf/inverter.py`). The NMOS of the stack agreed within 0.8 %, at drain-source voltages down to 3 mV, below the first step of the VDS grid, and at body bias up to 65 mV. The PMOS at 1.0 um and 3.4 um were read 5 % to 12 % low. Those figures are from the working tree over commit a0edd05, before the blend was held inside the kit's bins, and the scratch decks are not kept. At the time the bench `benches/amplifier_op.sp` could not serve here, because it named the loads `xa_ln` and `xa_lp`, and a stacked netlist names them `xa_ln1` to `xa_ln10` and `xa_lp1` to `xa_lp3`. It now reads a stacked load at the device nearest the output.
 
 The kit bins pfet_01v8_lvt by width at 0.55, 1, 3, 5 and 7 um. The tables now blend a finger only between table widths inside its own bin where the bin holds two, so the 1.0 um bias PMOS is read from the 1.5 um and 2.5 um tables of the bin from 1 um to 3 um. At the bias PMOS's operating point (ss, -40 C, L = 0.5 um, VSG = 0.6758 V, VSD = 0.6756 V), `wharf device pfet_01v8_lvt --corner ss --temp -40 --w 1.0 --l 0.5 --nf 1 --vgs 0.6758 --vds 0.6756` gives 0.915 uA against 0.9246 uA in a one-finger ngspice operating point, where the blend across the bin edge gave 0.8136 uA. The bin from 3 um to 5 um holds one table width (4.0 um), so a 3.4 um finger is still blended with the 2.5 um table across the edge, and reads 0.2662 uA against 0.2925 uA in ngspice at the load PMOS's point (L = 0.35 um, VSG = VSD = 0.4768 V, VBS = 0.0854 V). In ngspice the 3.4 um finger carries more current there than the 4.0 um one (0.2763 uA), which no blend of the two can give. The ngspice figures come from the scratch decks described above, and the `wharf device` figures from commit 5e00ad8.
 

@@ -109,3 +109,23 @@ The bench was not run at the other corners of the specification, at vcm of 0.45 
 ## Running by hand
 
 `study/frontend/` holds a `.spiceinit` with the kit's ngspice init, so you can run the deck by hand from that folder with `ngspice -b frontend.sp`. It then takes the models from the kit's combined library at tt and the cell from `cells/amplifier_pair.spice`. A hand run takes over 10 s, most of it loading the combined library, while the deck that signoff writes includes only the model files of the corner.
+
+## The resized cell
+
+The runs below are of the cell that `wharf size` wrote (commit a2e6700), with C1 of 0.739 pF and C2 of 0.426 pF from the bench conditions, on the extracted layout:
+
+```
+signoff sim study/frontend/frontend.toml frontend --corner tt,ss_m40_1v1,sf_m40_1v1,ff_125_1v3,fs_125_1v1,ss_m40_1v1_rc_high,ff_125_1v3_rc_high -j 2 --out build/study/frontend_final
+```
+
+| corner | gain | memory_mv | offset_mv | cm_odd_mv | cm_plus_base_mv | cm_minus_base_mv |
+|---|---|---|---|---|---|---|
+| tt | 18.166 | -0.000085 | -0.55049 | -4.0793 | -0.28203 | -0.27358 |
+| ss_m40_1v1 | 19.975 | 0.084076 | -0.50063 | -3.6476 | 4.9116 | 4.9223 |
+| sf_m40_1v1 | 19.183 | 0.095853 | -0.52128 | -3.5695 | 6.2099 | 6.2229 |
+| ff_125_1v3 | 18.060 | -0.00017 | -0.55370 | -4.3986 | -1.9735 | -1.9681 |
+| fs_125_1v1 | 15.957 | -0.00093 | -0.62669 | -3.9663 | -7.2478 | -7.2433 |
+| ss_m40_1v1_rc_high | 19.630 | 0.12829 | -0.50942 | -3.5513 | 4.5555 | 4.5676 |
+| ff_125_1v3_rc_high | 18.174 | -0.00020 | -0.55024 | -4.4064 | -2.0125 | -2.0065 |
+
+2A is at least 15.96 (fs_125_1v1) and the memory error at most 0.128 mV (ss_m40_1v1_rc_high) at all seven corners, against the plan's 14 and 0.2 mV. The engine's predictions of the same figures are compared in "Sizing engine", section "Compared with the study bench".
