@@ -12,7 +12,8 @@ from wharf.devices.lookup import INDEX, lookup
 ROOT = Path(__file__).resolve().parents[1]
 FOLDER = str(ROOT / "build/devices")
 LIMITS = ROOT / "signoff/offset_comparator.limits.toml"
-TARGET = ROOT / "targets/comparator_1v2.sizes.toml"
+# The stock method models loads on the output only, as the cell before the resize has them
+TARGET = ROOT / "tests/cases/before_resize.sizes.toml"
 
 
 def _values(table, slot, corner, vgs, vds):

@@ -75,13 +75,23 @@ def _amplifier(arguments):
     table = sizes.load(arguments.sizes)
     every = corners.read(arguments.limits)
     chosen = every if arguments.corner == "all" else [corners.named(arguments.corner, arguments.limits)]
+
+    # Cut the committed cell's wiring down to the nodes of other sizes, and say what that leaves out
+    drawn = None
+    if not arguments.schematic:
+        committed = wiring.load(sizing.CELL)
+        drawn = sizing.carried_wiring(table, committed)
+        dropped = sorted(set(committed.ground) - set(drawn.ground))
+        if dropped:
+            print(f"wharf amplifier: {arguments.sizes}: the wiring of {committed.path} is cut down to these sizes' "
+                  f"nodes, without that of {', '.join(dropped)}", file=sys.stderr, flush=True)
     failed = []
     for number, corner in enumerate(chosen, 1):
         if len(chosen) > 1:
             print(f"# corner {corner.name} ({number}/{len(chosen)})", flush=True)
         try:
             figures = inverter.evaluate(table, corner, arguments.c1, arguments.c2, arguments.tables,
-                                        schematic=arguments.schematic)
+                                        schematic=arguments.schematic, wiring=drawn)
         except inverter.SolveError as error:
             print(f"wharf amplifier: {error}", file=sys.stderr, flush=True)
             failed.append(corner.name)
