@@ -109,7 +109,7 @@ The drawn cell
 
 Sign-off simulates the extracted netlist, whose wiring adds to the capacitance of every node, so ``wharf amplifier`` predicts the drawn cell. It reads the wiring table ``cells/amplifier_pair.wiring.toml``, which holds each node's wiring capacitance to the supplies and each coupling between two nodes, and adds them to the devices' own capacitances. It also reads every finger of a drawn device as a device of its own, because the extraction lists each finger so, and at ss, sf and fs the kit shifts a finger's threshold by more than that of an instance of all its fingers. ``--schematic`` predicts the schematic instead.
 
-``make wiring`` extracts the drawn cell with ``signoff extract`` and writes the table with ``python -m wharf.wiring``, from the capacitors of the extracted netlist only, so that device junctions and overlaps stay with the devices. The table is a generated file and says so. ``tests/test_wiring.py`` draws the layout, extracts it, writes the table again and fails when any entry differs from the committed one by more than 0.01 fF. ``tests/test_node_coupling.py`` compares the table's coupling from in_a to out_a with the wiring that the coupling bench measures (extracted less schematic) and holds them within 15 %. In ``.ci/run`` on commit 5e00ad8 the bench measured 106.26 fF less 101.31 fF, which is 4.95 fF, against 4.79 fF in the table. ``tests/test_inverter.py`` works out by hand the wiring's share of the input capacitance at tt, the ground part, the in-to-out coupling times 1 + A and the part to hdr_a and bias, and holds the solver to it within 2 % (76.5 fF in both in that run). The table belongs to the committed layout, so for other sizes ``wharf amplifier`` adds the wiring of today's cell, and the search of part 2 draws, extracts and writes the table again in every round.
+``make wiring`` extracts the drawn cell with ``signoff extract`` and writes the table with ``python -m wharf.wiring``, from the capacitors of the extracted netlist only, so that device junctions and overlaps stay with the devices. The table is a generated file and says so. ``tests/test_wiring.py`` draws the layout, extracts it, writes the table again and fails when any entry differs from the committed one by more than 0.01 fF. ``tests/test_node_coupling.py`` compares the table's coupling from in_a to out_a with the wiring that the coupling bench measures (extracted less schematic) and holds them within 15 %. In ``.ci/run`` on commit 5e00ad8 the bench measured 106.26 fF less 101.31 fF, which is 4.95 fF, against 4.79 fF in the table. ``tests/test_inverter.py`` works out by hand the wiring's share of the input capacitance at tt, the ground part, the in-to-out coupling times 1 + A and the part to hdr_a and bias, and holds the solver to it within 2 % (76.5 fF in both in that run). The table belongs to the committed layout. For other sizes ``wharf amplifier`` cuts it down to their nodes and names on stderr the nodes whose wiring it leaves out, and the search draws, extracts and writes the table again in every round.
 
 The committed table was written by ``python -m wharf.wiring`` from ``signoff extract`` of today's layout on commit 3d24f37, and ``tests/test_wiring.py`` finds it equal to a fresh extraction in every ``.ci/run``. It holds these wiring capacitances of half a. Half b's agree within 0.004 fF, and the vdd to vss capacitance of 141.8 fF is dropped because no figure sees it.
 
@@ -198,9 +198,9 @@ The block's figures
 
 ``wharf.phases`` derives the charge equations of the paper's two phases (Alvarez et al., Section II, equations 1 to 12) with sympy. Each half has its own gain, C1, C2 and input capacitance, which holds the Miller part as the solver's ``cin_ff`` does, and each output carries the latch input in phi2. Half a samples inm in phi1 and inp in phi2, so its output (vom) falls as vid rises, and half b drives vop the other way, as in the study bench. The solved expressions give 2A at the decision instant, vocm - vcm as a function of vid, and the input-referred offset of a source in series with the vop input of the latch. ``tests/test_phases.py`` shows that the trip points and vcm drop out of vop - vom, that equal halves give 2A = 2 A C1 / (C1 + Cin) C2 / (C2 + Cl), and that a gain difference gives the paper's equations 11 and 12.
 
-The expressions assume settled phases. At the cold corners the output does not settle in phi2, because its node (the drains, the wiring and C2 in series with the latch input) charges through the amplifier's output resistance A / gm. ``wharf.budget`` therefore multiplies every phi2 swing by 1 - exp(-42 ns / tau), with tau from that resistance and the output node's own capacitance, which the solver now keeps as ``out_ff``. At ss_m40_1v1 this is 0.83 for the cell before the resize.
+The expressions assume settled phases. At the cold corners the output does not settle in phi2, because its node (the drains, the wiring and C2 in series with the latch input) charges through the amplifier's output resistance A / gm. ``wharf.budget`` therefore multiplies every phi2 swing by 1 - exp(-42 ns / tau), with tau from that resistance and the output node's own capacitance, which the solver now keeps as ``out_ff``. At ss_m40_1v1 this is 0.83 for the cell before the resize and 0.93 for the resized one.
 
-``wharf.memory`` predicts the memory error as the study bench measures it. It takes the previous period's phi2 state of both halves from a DC solve, shares the charge of every node when the reset closes and the plates move, steps both shorted halves through the reset phase with the tables' large-signal currents (the header and load nodes solved at each step), lets the output store part of the residue on C2 in the early-reset gap, and carries the rest through phi2 to the decision. The tables give every finger its own source and drain, so a multi-finger device reads up to twice the junction capacitance of the netlist. ``wharf.memory`` evaluates each junction with the kit's diode parameters both ways and adds the difference, which reproduces ngspice's junction capacitances within 0.3 %. The solver itself does not yet carry that correction.
+``wharf.memory`` predicts the memory error as the study bench measures it. It takes the previous period's phi2 state of both halves from a DC solve, shares the charge of every node when the reset closes and the plates move, steps both shorted halves through the reset phase with the tables' large-signal currents (the header and load nodes solved at each step), lets the output store part of the residue on C2 in the early-reset gap, and carries the rest through phi2 to the decision. The tables give every finger its own source and drain, so a multi-finger device reads up to twice the junction capacitance of the netlist. ``wharf.memory`` evaluates each junction with the kit's diode parameters both ways and adds the difference. Against an ngspice operating point of the cell before the resize at ss_m40_1v1, in a scratch deck that the project does not keep, the corrected junctions agreed within 0.3 %. The solver itself does not yet carry that correction.
 
 ``wharf.budget`` gives every term of the specification's rows at one corner, with the budgets of "Offset-cancelled comparator on SKY130 at 1.2 V", section "Budgets". The parts that are not built yet (the switches, the latch, the clock buffers) are estimates, named as such in each term's note. ``wharf budget`` prints every term of each row at the corner where the row lies nearest its limit.
 
@@ -241,7 +241,7 @@ A candidate is solved at all 25 corners of the specification as the drawn cell, 
 
 Each search gives 60 % of its count of evaluations to differential evolution (scipy, populations of four times the variables, from a fixed seed) and the rest to a pattern search on the grid from its best point. The known sizes of today's cell and of the plan's studies join the first population of their topology. ``wharf size`` first screens every topology with 304 evaluations, then searches the best one that the layout draws with 1520. It then draws the sizes, extracts them with ``signoff extract``, writes the wiring table again and solves Cin at tt with it. Where Cin moved by 2 % or more against the wiring that the search used, or the drawn cell misses a term that the search met, it searches again from the best sizes with the new table and half the evaluations, and draws again. The sizes file records the command, topology, seed, count of evaluations, rounds, Cin at tt of each round and the gain ratio before and after. ``wharf size`` also writes C1 and C2 into ``benches/conditions.spice``, which the decks include.
 
-The search that wrote the committed sizes was ``wharf size --jobs 2`` on commit 0b5ac6e, pinned to two cores with ``taskset -c 0,1`` while other runs used the machine's other cores. It took 1895 s in all: 1117 s to screen the eight topologies (97 s to 197 s each), 778 s for the 1490 evaluations of the chosen topology's search, and one round of drawing and extraction, in which Cin at tt moved from 745.1 fF with the wiring of the cell before to 735.5 fF with the drawn cell's own (-1.3 %) and the drawn cell met every term that the search held. ``doc/amplifier_pair.rst``, section "Choosing the topology", gives the screening of every topology. The same command on the same commit writes the same file, because the seed, the counts and the order of the work are fixed.
+The search that wrote the committed sizes was ``wharf size --jobs 2`` on commit 0b5ac6e, pinned to two cores with ``taskset -c 0,1`` while other runs used the machine's other cores. It took 1895 s in all: 1101 s to screen the eight topologies (101 s to 197 s each), 778 s for the 1490 evaluations of the chosen topology's search, and one round of drawing and extraction, in which Cin at tt moved from 745.1 fF with the wiring of the cell before to 735.5 fF with the drawn cell's own (-1.3 %) and the drawn cell met every term that the search held. ``doc/amplifier_pair.rst``, section "Choosing the topology", gives the screening of every topology. The seed, the counts and the order of the work are fixed, and ``tests/test_sizing.py`` holds a short search to the same result on a second run, but the full command has not been run twice on one commit.
 
 Gain spread
 -----------
@@ -395,9 +395,12 @@ By the fastest runs every figure but the gain mismatch takes 5 % longer on the s
 Known limits
 ------------
 
-* A kit bin that holds fewer than two table points is blended across its edges, so a finger in it reads a mixture of two bins' models. The pfet_01v8_lvt width bins of 0.42 um to 0.55 um, 0.55 um to 1 um, 3 um to 5 um and 5 um to 7 um hold one table width each, so the amplifier PMOS of today's cell (4.2 um fingers, between the 4 um and 6 um tables) and the 0.75 um finger of the listed miss are read so. Table widths on both sides of every bin edge would end this, at the cost of a longer table build.
+* A kit bin that holds fewer than two table points is blended across its edges, so a finger in it reads a mixture of two bins' models. The pfet_01v8_lvt width bins of 0.42 um to 0.55 um, 0.55 um to 1 um, 3 um to 5 um and 5 um to 7 um hold one table width each, so the amplifier PMOS of the cell before the resize (4.2 um fingers, between the 4 um and 6 um tables) and the 0.75 um finger of the listed miss are read so. The search keeps every finger on a table width and length, so no device of the resized cell is blended. Table widths on both sides of every bin edge would end this, at the cost of a longer table build.
 * The threshold slopes move the currents and conductances but not the capacitances, which change little with a few mV of threshold.
 * The table device has both source and drain as outer stripes, so a multi-finger device, whose inner stripes are shared, gets more junction capacitance than the netlist gives it. At ss_m40_1v1 the amplifier NMOS drain of the cell before the resize reads 31.6 fF against 19.1 fF in an ngspice operating point, in a scratch deck that the project does not keep. ``wharf.memory`` corrects its junctions from the kit's diode parameters, but the solver does not, so node_ff, tau_ns and out_ff read high (node_ff about 2 % against the schematic) and the phi2 settling of the gain term is pessimistic.
 * The solver does not include the schematic's dummy fingers.
-* The wiring table is that of the committed layout. Other sizes get today's wiring until the search writes their own.
+* Without the tables the search takes the amplifier's noise as 4 k T gamma gm with gamma 2.5, which the resized amplifier at L = 0.35 um exceeds (about 2.66 at tt from the tables), so the search's noise term reads about 3.5 % low. ``wharf budget`` reads the tables, and ``tests/test_budget.py`` lists the case as a miss.
+* The phase equations overstate the common-mode term of a C1 difference at the cold corners, by about 20 % on the resized cell (section "Compared with the study bench").
+* A screening of 304 evaluations ranks the topologies but does not show that a topology can't meet every term.
+* The wiring table is that of the committed layout. Other sizes get today's wiring, cut down to their nodes, until the search draws them.
 * The kit's thermal noise at L = 1 um and VGS = VDS = 0.8 V gives gamma of 2.03, above the bound of 2 that a case of ``tests/test_devices.py`` assumed. The case is kept as a listed miss. At an off-grid point the table agrees with a direct .noise run within 12 % (same file, 0.95 thermal and 0.88 flicker in ``.ci/run`` on commit e0a1414).
