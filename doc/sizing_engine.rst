@@ -241,7 +241,7 @@ A candidate is solved at all 25 corners of the specification as the drawn cell, 
 
 Each search gives 60 % of its count of evaluations to differential evolution (scipy, populations of four times the variables, from a fixed seed) and the rest to a pattern search on the grid from its best point. The known sizes of today's cell and of the plan's studies join the first population of their topology. ``wharf size`` first screens every topology with 304 evaluations, then searches the best one that the layout draws with 1520. It then draws the sizes, extracts them with ``signoff extract``, writes the wiring table again and solves Cin at tt with it. Where Cin moved by 2 % or more against the wiring that the search used, or the drawn cell misses a term that the search met, it searches again from the best sizes with the new table and half the evaluations, and draws again. The sizes file records the command, topology, seed, count of evaluations, rounds, Cin at tt of each round and the gain ratio before and after. ``wharf size`` also writes C1 and C2 into ``benches/conditions.spice``, which the decks include.
 
-The search that wrote the committed sizes was ``wharf size --jobs 2`` on commit 0b5ac6e, pinned to two cores with ``taskset -c 0,1`` while other runs used the machine's other cores. It took 1895 s in all: 1101 s to screen the eight topologies (101 s to 197 s each), 778 s for the 1490 evaluations of the chosen topology's search, and one round of drawing and extraction, in which Cin at tt moved from 745.1 fF with the wiring of the cell before to 735.5 fF with the drawn cell's own (-1.3 %) and the drawn cell met every term that the search held. ``doc/amplifier_pair.rst``, section "Choosing the topology", gives the screening of every topology. The seed, the counts and the order of the work are fixed, and ``tests/test_sizing.py`` holds a short search to the same result on a second run, but the full command has not been run twice on one commit.
+The search that wrote the committed sizes was ``wharf size --jobs 2`` on commit 0b5ac6e, pinned to two cores with ``taskset -c 0,1`` while other runs used the machine's other cores. It took 1895 s in all: 1101 s to screen the eight topologies (101 s to 197 s each), 778 s for the 1490 evaluations of the chosen topology's search, and one round of drawing and extraction, in which Cin at tt moved from 745.1 fF with the wiring of the cell before to 735.5 fF with the drawn cell's own (-1.3 %) and the drawn cell met every term that the search held. ``doc/amplifier_pair.rst``, section "Choosing the topology", gives the screening of every topology. The seed, the counts and the order of the work are fixed, and ``tests/test_sizing.py`` holds a short search to the same result on a second run, but the full command has not been run twice on one commit. The committed sizes join the first population of their topology and give the gain ratio before, so a run on a later commit starts from the sizes that this run wrote.
 
 Gain spread
 -----------

@@ -290,3 +290,36 @@ def test_missing_limits_file_names_it(tmp_path):
         budget.totals(base_terms(), tmp_path / "nowhere.toml")
     print("  ", error.value)
     assert "nowhere.toml" in str(error.value)
+
+
+# The budget command
+def test_budget_command_prints_every_row(capsys):
+    from wharf import cli
+
+    status = cli.main(["budget", "--corner", "tt", "--sizes", str(SIZES), "--limits", str(LIMITS)])
+    printed = capsys.readouterr().out
+    print(printed, end="")
+    assert status == 0
+    for row in budget.ROWS:
+        assert f"\n{row} at tt: " in "\n" + printed
+
+
+def test_budget_command_refuses_an_unknown_corner(capsys):
+    from wharf import cli
+
+    assert cli.main(["budget", "--corner", "nokit_corner", "--sizes", str(SIZES), "--limits", str(LIMITS)]) == 1
+    assert "nokit_corner" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_room_takes_the_total_nearest_its_limit(order):
+    from wharf import cli
+
+    near = budget.Total("current", 190.0, None, 200.0, "uA", True, ())
+    far = budget.Total("current", 150.0, None, 200.0, "uA", True, ())
+    totals = [(near, far)[index] for index in order]
+    rooms = [cli.budget_room(total) for total in totals]
+    print(f"  rooms {rooms}")
+    assert min(rooms) == pytest.approx(0.05)
+    past = budget.Total("gain", 11.9, 12.0, None, "V/V", False, ())
+    assert cli.budget_room(past) < 0

@@ -6,7 +6,7 @@ import math
 import pytest
 
 from simulate import ROOT
-from wharf import budget, corners, inverter, sizes, sizing, wiring
+from wharf import corners, inverter, sizes, sizing, wiring
 
 LIMITS = ROOT / "signoff/offset_comparator.limits.toml"
 TARGET = ROOT / "targets/comparator_1v2.sizes.toml"

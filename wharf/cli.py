@@ -4,7 +4,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from wharf import budget, cells, conditions, corners, inverter, netlist, sizes, sizing, wiring
+from wharf import budget, cells, conditions, corners, inverter, memory, netlist, sizes, sizing, wiring
 from wharf.devices import DEFAULT_FOLDER, KINDS, PROCESSES, TEMPERATURES, DeviceError
 from wharf.devices import build as device_build
 from wharf.devices.lookup import lookup
@@ -139,10 +139,12 @@ def _budget(arguments):
                                                                                              arguments.limits)]
 
     # Take every row at the corner where its total lies nearest its limit
+    drawn = sizing.carried_wiring(table, wiring.load(sizing.CELL))
     worst = {}
     for corner in chosen:
-        figures = inverter.evaluate(table, corner, c1, c2)
-        found = budget.terms(figures, corner, c1, c2, table=table)
+        figures = inverter.evaluate(table, corner, c1, c2, wiring=drawn)
+        found = budget.terms(figures, corner, c1, c2, table=table, memory=memory.memory_error(
+            table, corner, c1, c2, wiring=drawn).worst)
         for total in budget.totals(found, arguments.limits):
             room = budget_room(total)
             if total.row not in worst or room < worst[total.row][0]:
@@ -253,7 +255,7 @@ def main(argv=None):
         status = arguments.action(arguments)
     except (DefaultPathError, sizes.SizesError, tech.TechError, cells.CellError, netlist.NetlistError, LayoutError,
             check.CheckError, corners.CornerError, DeviceError, inverter.SolveError, conditions.ConditionsError,
-            wiring.WiringError, sizing.SearchError, budget.BudgetError) as error:
+            wiring.WiringError, sizing.SearchError, budget.BudgetError, memory.MemoryFigureError) as error:
         print(f"wharf {arguments.command}: {error}", file=sys.stderr)
         return 1
     return status or 0

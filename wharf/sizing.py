@@ -5,7 +5,6 @@ import math
 import multiprocessing
 import re
 import subprocess
-import sys
 import time
 from pathlib import Path
 
