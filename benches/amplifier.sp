@@ -2,7 +2,7 @@ amplifier_pair open-loop gain, gm, current and swing asymmetry
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../cells/amplifier_pair.spice
 .include conditions.spice
-.option rshunt=1e12
+.option rshunt=1e11
 .param vdd=1.2
 .param diff=1
 .csparam diff={diff}
