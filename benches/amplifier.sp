@@ -2,6 +2,8 @@ amplifier_pair open-loop gain, gm, current and swing asymmetry
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../cells/amplifier_pair.spice
 .include conditions.spice
+* Tie every node to ground through 100 GOhm, because the inner nodes of a stacked load float where the sweep
+* turns it off, and ngspice then steps gmin at most points of a cold corner.
 .option rshunt=1e11
 .param vdd=1.2
 .param diff=1
