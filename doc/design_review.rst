@@ -79,7 +79,7 @@ The reviews worked their failing cases with runs of their own, on test circuits 
      - The halves' single-finger loads are unmatched. The gain difference is 8.06 % sigma at ss, -40 C, 1.1 V over 40 samples (``study/amplifier/sizing.rst``), so delta A vid / 2 at 20 mV is about 19 mV at one sigma against a 10 mV budget.
      - high
      - Loads sized for matching and placed next to the axis, and a lower cold-corner gain. The mismatch bench will print the gain and the signed vocm shift at vid = +20 mV and -20 mV, held at 3 sigma.
-     - The search holds the gain mismatch term at 3 sigma, through the C1 divider, within 9.5 mV at every corner, with the solver's gain-difference sigma. The resized loads are a stack of four 1.5/1 um NMOS and one 11/0.7 um PMOS, and ``wharf budget`` on commit a2e6700 gives 8.76 mV at sf_m40_1v1 (``doc/sizing_engine.rst``, section "Budgets at the worst corner"), against 28.7 mV for the cell before. ``tests/test_solver_comparison.py`` holds the predicted sigma to 200 mismatch samples at tt and ss_m40_1v1 on the extracted cell. spec gain and spec common_mode over mismatch wait for the mismatch bench.
+     - The search holds the gain mismatch term at 3 sigma, through the C1 divider, within 9.5 mV at every corner, with the solver's gain-difference sigma. The resized loads are a stack of four 1.5/1 um NMOS and one 11/0.7 um PMOS, and ``wharf budget`` on commit a2e6700 gives 8.76 mV at sf_m40_1v1 (``doc/sizing_engine.rst``, section "Budgets at the worst corner"), against 28.7 mV for the cell before. ``tests/test_solver_comparison.py`` holds the predicted sigma to 200 mismatch samples at tt and ss_m40_1v1: 1.18 % against 1.34 % (0.882) and 2.60 % against 2.73 % (0.953) for the resized cell in ``.ci/run`` on commit aadd5e4. spec gain and spec common_mode over mismatch wait for the mismatch bench.
      - open, listed under spec gain and common_mode
    * - R12
      - The two halves of the amplifier pair layout are not mirror images. Both PMOS end dummies sit on hdr_a, so at tt the extracted hdr_a carries 169.8 fF against 122.7 fF on hdr_b (``signoff sim signoff/offset_comparator.toml node_cap --corner tt`` on commit dbba596).
