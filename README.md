@@ -44,14 +44,16 @@ The Python packages are numpy, scipy, sympy, jinja2 and klayout, with pytest for
 
 ### Wall times
 
-The times below are the stage wall times of `.ci/run` on a clean clone of commit 5e00ad8, pinned to two cores with `taskset -c 0,1` and run with an empty HOME, while other runs used the machine's other cores. `.ci/run` runs the same steps as the two commands, so `make` takes about the install, netlist, layout and sign-off stages, and `make test` on a fresh machine the table and test stages.
+The times below are the stage wall times of `.ci/run` on a clean clone of commit aadd5e4, pinned to two cores with `taskset -c 0,1` and run with an empty HOME. `.ci/run` runs the same steps as the two commands, so `make` takes about the install, netlist, layout and sign-off stages, and `make test` on a fresh machine the table and test stages.
 
 | command | stages of `.ci/run` | wall time |
 |---|---|---|
-| `make` | install, netlists, layouts, signoff run | 217 s |
-| `make tables` from nothing | device tables | 711 s |
-| `make test` with the tables built | tests | 1473 s |
-| `.ci/run`, whole | every stage | 2401 s |
+| `make` | install, netlists, layouts, signoff run | 420 s |
+| `make tables` from nothing | device tables | 757 s |
+| `make test` with the tables built | tests | 2301 s |
+| `.ci/run`, whole | every stage | 3479 s |
+
+The tests take most of the time, and the 400 mismatch samples of the solver comparison take the largest share of them.
 
 A full `wharf size --jobs 2` took 1895 s on commit 0b5ac6e, pinned to two cores with `taskset -c 0,1` (`doc/sizing_engine.rst`, section "The search"). No stage of `.ci/run` runs it.
 
