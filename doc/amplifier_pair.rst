@@ -5,7 +5,7 @@ Amplifier pair
 
 The gain of each half at its trip point is A = gm / (g_load + gds), where g_load is the conductance of the diode-connected load in series with its resistor. Where the header saturates, at the hot and fast corners, it takes most of the amplifier PMOS out of the signal path and gm falls. The loads' own gm grows fastest at those corners too, and the resistor caps g_load near 1 / R there, so A falls much less. Over the 25 corners A spans 15.6 to 22.9 on the extracted cell in the sign-off run below, a ratio of 1.47, where the cell before this one spanned 9.9 to 23.8 (2.40).
 
-The four budget rows of the cell are its share of the block's budgets in "Offset-cancelled comparator on SKY130 at 1.2 V", sections "Bias" and "Budgets". A of at least 8.5 keeps 2 A C1 / (C1 + Cin) at 14 or more. The effective gm of at least 110 uS settles the phi1 node at the slow corners. The 125 uA are the 120 uA of the two amplifiers with their loads and the 5 uA of the bias branch, and the 25 mV shift is the swing-asymmetry term of the common-mode budget. The search that chose the sizes held each of them, and every budget term of the block, with 5 % margin (``doc/sizing_engine.rst``).
+The four budget rows of the cell are its share of the block's budgets in "Offset-cancelled comparator on SKY130 at 1.2 V", sections "Bias" and "Budgets". The gain row of 8.5 is a floor for the cell alone. It does not hold the block's term 2 A C1 / (C1 + Cin) of at least 14, because Cin with its Miller part is comparable to C1, so the search holds that term on its own. The effective gm of at least 110 uS settles the phi1 node at the slow corners. The 125 uA are the 120 uA of the two amplifiers with their loads and the 5 uA of the bias branch, and the 25 mV shift is the swing-asymmetry term of the common-mode budget. The search that chose the sizes held each of them, and every budget term of the block, with 5 % margin (``doc/sizing_engine.rst``).
 
 Ports
 -----
