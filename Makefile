@@ -53,7 +53,8 @@ wiring: layouts
 	signoff extract $(CONFIG) amplifier_pair
 	$(PYTHON) -m wharf.wiring build/extracted/amplifier_pair.spice amplifier_pair cells/amplifier_pair.wiring.toml
 
-signoff: netlists layouts
+# Build the tables first, because the offset_formula fault runs the phase comparison, which reads them
+signoff: tables netlists layouts
 	signoff run $(CONFIG) -j $(JOBS)
 
 # Write the shared-header study netlist that the solver comparison simulates

@@ -11,11 +11,11 @@ Today `wharf` reads the sizes, writes the schematic netlist and draws the layout
 You need the tools listed below on the machine, and Python 3.11 or newer. PDK_ROOT must be set to the folder that holds the kit's `sky130A` folder, because `signoff`, the benches and `wharf` read the models, layer map and rule decks from `$PDK_ROOT/sky130A`. On the project's machine that folder is `/opt/pdk` (`export PDK_ROOT=/opt/pdk`), which `.ci/run` also takes when PDK_ROOT is not set. From the project's root, two commands set everything up:
 
 ```
-make          # virtual environment, netlists and layouts from source, then signoff run
+make          # virtual environment, device tables, netlists and layouts, then signoff run
 make test     # device tables, then the tests
 ```
 
-`make` writes the netlists to `build/cells/`, the layouts to `build/gds/` and then runs `signoff run signoff/offset_comparator.toml`. Only a last line of `SIGNOFF PASS` means that the block is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, and the block is not signed off. The run leaves its figures in `build/signoff/offset_comparator/`, which every run empties first:
+`make` builds the device tables into `build/devices/`, writes the netlists to `build/cells/` and the layouts to `build/gds/`, and then runs `signoff run signoff/offset_comparator.toml`. The tables come first because the planted fault offset_formula runs the phase comparison, which reads them. Only a last line of `SIGNOFF PASS` means that the block is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, and the block is not signed off. The run leaves its figures in `build/signoff/offset_comparator/`, which every run empties first:
 
 | file | contents |
 |---|---|
@@ -44,11 +44,11 @@ The Python packages are numpy, scipy, sympy, jinja2 and klayout, with pytest for
 
 ### Wall times
 
-The times below are the stage wall times of `.ci/run` on a clean clone of commit aadd5e4, pinned to two cores with `taskset -c 0,1` and run with an empty HOME. `.ci/run` runs the same steps as the two commands, so `make` takes about the install, netlist, layout and sign-off stages, and `make test` on a fresh machine the table and test stages.
+The times below are the stage wall times of `.ci/run` on a clean clone of commit aadd5e4, pinned to two cores with `taskset -c 0,1` and run with an empty HOME. `.ci/run` runs the same steps as the two commands, so `make` on a fresh machine takes about the install, table, netlist, layout and sign-off stages, and `make test` after it the test stage.
 
 | command | stages of `.ci/run` | wall time |
 |---|---|---|
-| `make` | install, netlists, layouts, signoff run | 420 s |
+| `make` with the tables built | install, netlists, layouts, signoff run | 420 s |
 | `make tables` from nothing | device tables | 757 s |
 | `make test` with the tables built | tests | 2301 s |
 | `.ci/run`, whole | every stage | 3479 s |
